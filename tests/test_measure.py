@@ -1,0 +1,283 @@
+"""Known-answer, ordering and bad-input tests of the bench measurements (tools/sramlib, tools/post.py)."""
+import json
+import os
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "tools"))
+sys.path.insert(0, str(HERE))
+
+from sramlib import measure  # noqa: E402
+from sramlib.schedule import LAUNCH, PERIOD, Sequence, word_of, checkerboard  # noqa: E402
+from sramlib.waves import MeasureError, average, crossing, read_wrdata, value_at  # noqa: E402
+from waveforms import waves_from, write_wrdata  # noqa: E402
+import post  # noqa: E402
+
+VDD = 1.2
+NS = 1e-9
+
+
+def clock(edges, stop):
+    points = [(0.0, 0.0)]
+    for n in edges:
+        t = n * PERIOD
+        points += [(t - 0.05 * NS, 0.0), (t + 0.05 * NS, VDD), (t + 4.95 * NS, VDD), (t + 5.05 * NS, 0.0)]
+    return points
+
+
+def q_edge(t, rising, width=0.1 * NS):
+    a, b = (0.0, VDD) if rising else (VDD, 0.0)
+    return [(0.0, a), (t - width / 2, a), (t + width / 2, b)]
+
+
+def read_entry(edge, address, expect, mask=0xFF, pattern="p"):
+    return {"edge": edge, "address": address, "expect": expect, "mask": mask, "pattern": pattern,
+            "edge_time": edge * PERIOD, "sample_time": (edge + 1) * PERIOD - 0.3 * NS}
+
+
+def schedule_of(reads, **marks):
+    return {"period": PERIOD, "launch": LAUNCH, "reads": reads, "marks": marks}
+
+
+class Wrdata(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def test_reads_named_columns(self):
+        waves = read_wrdata(self.write(" time v(q0) i(vmeas)\n0 0 1e-6\n1e-9 1.2 2e-6\n2e-9 1.2 3e-6\n"))
+        self.assertEqual(waves["q0"], [0.0, 1.2, 1.2])
+        self.assertEqual(waves["i(vmeas)"][2], 3e-6)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(MeasureError):
+            read_wrdata("/nonexistent/waves.txt")
+
+    def test_garbled_files_fail(self):
+        for text in ("time q0\n0 0\n1e-9 x\n2e-9 1\n",            # not a number
+                     "time q0\n0 0\n1e-9 1 5\n2e-9 1\n",          # a column too many
+                     "q0 time\n0 0\n1e-9 1\n2e-9 1\n",            # no time first
+                     "time q0\n0 0\n2e-9 1\n1e-9 1\n",            # time runs backwards
+                     "time q0\n0 0\n",                            # too short
+                     "time q0\n0 0\n1e-9 nan\n2e-9 1\n"):         # not finite
+            with self.subTest(text=text), self.assertRaises(MeasureError):
+                read_wrdata(self.write(text))
+
+
+class Crossings(unittest.TestCase):
+    waves = waves_from({"a": [(1 * NS, 0.0), (2 * NS, VDD)], "b": [(1 * NS, VDD), (3 * NS, 0.0)]}, 4 * NS)
+
+    def test_known_crossing(self):
+        self.assertAlmostEqual(crossing(self.waves, "a", 0.6, True, 0.0), 1.5 * NS, delta=1e-15)
+        self.assertAlmostEqual(crossing(self.waves, "b", 0.3, False, 0.0), 2.5 * NS, delta=1e-15)
+
+    def test_wrong_edge_is_no_crossing(self):
+        with self.assertRaises(MeasureError):
+            crossing(self.waves, "a", 0.6, False, 0.0)
+        with self.assertRaises(MeasureError):
+            crossing(self.waves, "a", 0.6, True, 1.6 * NS)
+
+    def test_value_and_average(self):
+        self.assertAlmostEqual(value_at(self.waves, "a", 1.25 * NS), 0.3)
+        self.assertAlmostEqual(average(self.waves, "a", 2 * NS, 4 * NS), VDD)
+        self.assertAlmostEqual(average(self.waves, "a", 1 * NS, 2 * NS), VDD / 2)
+        with self.assertRaises(MeasureError):
+            value_at(self.waves, "a", 5 * NS)
+        with self.assertRaises(MeasureError):
+            value_at(self.waves, "nothing", 1 * NS)
+
+
+class Access(unittest.TestCase):
+    def make(self, delays, rising):
+        edges = [1, 2]
+        signals = {"clk": clock(edges, 30 * NS)}
+        q = [(0.0, 0.0 if rising[0] else VDD)]
+        level = q[0][1]
+        for edge, delay, up in zip(edges, delays, rising):
+            t = edge * PERIOD + delay
+            target = VDD if up else 0.0
+            q += [(t - 0.05 * NS, level), (t + 0.05 * NS, target)]
+            level = target
+        signals["q7"] = q
+        reads = [read_entry(edge, 31, 0x80 if up else 0x00) for edge, up in zip(edges, rising)]
+        return waves_from(signals, 30 * NS), schedule_of(reads)
+
+    def test_known_access_time(self):
+        waves, schedule = self.make([1.5 * NS, 2.0 * NS], [True, False])
+        self.assertAlmostEqual(measure.access_time(waves, schedule["reads"][0], 7, VDD, schedule), 1.5 * NS, delta=1e-13)
+        self.assertAlmostEqual(measure.access_time(waves, schedule["reads"][1], 7, VDD, schedule), 2.0 * NS, delta=1e-13)
+
+    def test_worst_in_both_orders(self):
+        for delays in ([1.2 * NS, 2.4 * NS], [2.4 * NS, 1.2 * NS]):
+            waves, schedule = self.make(delays, [True, False])
+            self.assertAlmostEqual(measure.worst_access(waves, schedule, VDD, [0, 1], 7), 2.4 * NS, delta=1e-13)
+
+    def test_q_moving_the_wrong_way_fails(self):
+        waves, schedule = self.make([1.5 * NS, 2.0 * NS], [True, False])
+        schedule["reads"][0]["expect"] = 0x00      # expects a fall where Q rises
+        with self.assertRaises(MeasureError):
+            measure.access_time(waves, schedule["reads"][0], 7, VDD, schedule)
+
+    def test_no_read_listed_fails(self):
+        waves, schedule = self.make([1.5 * NS, 2.0 * NS], [True, False])
+        with self.assertRaises(MeasureError):
+            measure.worst_access(waves, schedule, VDD, [], 7)
+
+
+class Split(unittest.TestCase):
+    def test_sign_follows_expected_data(self):
+        edge = 1
+        signals = {"clk": clock([edge], 20 * NS), "sae": [(11 * NS, 0.0), (11.1 * NS, VDD)],
+                   "bl": [(0.0, VDD)], "blb": [(10.5 * NS, VDD), (11.05 * NS, VDD - 0.1)]}
+        waves = waves_from(signals, 20 * NS)
+        one = read_entry(edge, 31, 0x80)
+        zero = read_entry(edge, 31, 0x00)
+        schedule = schedule_of([one])
+        self.assertAlmostEqual(measure.signed_split(waves, one, "bl", "blb", "sae", VDD, schedule), 0.1, places=6)
+        self.assertAlmostEqual(measure.signed_split(waves, zero, "bl", "blb", "sae", VDD, schedule), -0.1, places=6)
+
+
+class BitErrors(unittest.TestCase):
+    def make(self, q_values, reads):
+        signals = {f"q{bit}": [(0.0, q_values[bit])] for bit in range(8)}
+        return waves_from(signals, 40 * NS), schedule_of(reads)
+
+    def test_counts_wrong_bits_and_distinct_cells(self):
+        levels = [VDD] * 8
+        levels[3] = 0.0
+        reads = [read_entry(1, 1, 0xFF), read_entry(2, 1, 0xFF), read_entry(3, 1, 0xFF, pattern="q")]
+        waves, schedule = self.make(levels, reads)
+        errors, bits = measure.bit_errors(waves, schedule, VDD)
+        self.assertEqual(errors, 3)       # bit 3 wrong in each of three reads
+        self.assertEqual(bits, 16)        # eight cells, counted once for each of two patterns
+
+    def test_mask_and_mid_rail(self):
+        levels = [VDD] * 8
+        levels[7] = VDD / 2               # undecided: an error
+        levels[0] = 0.0                   # wrong, but masked out
+        waves, schedule = self.make(levels, [read_entry(1, 1, 0xFF, mask=0x80)])
+        self.assertEqual(measure.bit_errors(waves, schedule, VDD), (1, 1))
+
+    def test_no_reads_fails(self):
+        waves, schedule = self.make([VDD] * 8, [])
+        with self.assertRaises(MeasureError):
+            measure.bit_errors(waves, schedule, VDD)
+
+
+class Wake(unittest.TestCase):
+    def make(self, settle, wrong=False):
+        release, first = 2 * NS + LAUNCH, 1
+        signals = {f"q{bit}": [(0.0, 0.0)] for bit in range(8)}
+        signals["q7"] = q_edge(PERIOD + settle, True)
+        reads = [read_entry(first, 31, 0x80, mask=0x80), read_entry(2, 31, 0x00 if wrong else 0x80, mask=0x80)]
+        return waves_from(signals, 40 * NS), schedule_of(reads, releases=[release], first_access_edges=[first])
+
+    def test_known_wake_time(self):
+        waves, schedule = self.make(1.7 * NS)
+        t_wake, wrong = measure.wake_time(waves, schedule, VDD)
+        self.assertAlmostEqual(t_wake, PERIOD + 1.7 * NS - (2 * NS + LAUNCH), delta=1e-13)
+        self.assertEqual(wrong, 0)
+
+    def test_no_bit_moving_after_the_edge_fails(self):
+        waves, schedule = self.make(-5 * NS)      # Q was already right before the access edge
+        with self.assertRaises(MeasureError):
+            measure.wake_time(waves, schedule, VDD)
+
+    def test_lost_data_is_counted(self):
+        waves, schedule = self.make(1.7 * NS, wrong=True)
+        self.assertEqual(measure.wake_time(waves, schedule, VDD)[1], 1)
+
+
+class Current(unittest.TestCase):
+    def test_mean_current_and_sign(self):
+        square = [(0.0, 1e-3), (5 * NS, 1e-3), (5 * NS + 1e-15, 0.0), (10 * NS, 0.0)]
+        waves = waves_from({"i(vmeas)": square}, 10 * NS)
+        self.assertAlmostEqual(measure.mean_current(waves, "i(vmeas)", 0.0, 10 * NS), 0.5e-3, delta=1e-9)
+        waves = waves_from({"i(vmeas)": [(t, -v) for t, v in square]}, 10 * NS)
+        with self.assertRaises(MeasureError):
+            measure.mean_current(waves, "i(vmeas)", 0.0, 10 * NS)
+
+
+class Post(unittest.TestCase):
+    def test_missing_waveforms_fail(self):
+        os.environ["SIGNOFF_VDD"] = "1.2"
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(MeasureError):
+            post.figures("crit_path", folder)
+
+    def test_unknown_bench_and_missing_supply_fail(self):
+        os.environ["SIGNOFF_VDD"] = "1.2"
+        with self.assertRaises(MeasureError):
+            post.figures("nobench", "/tmp")
+        del os.environ["SIGNOFF_VDD"]
+        with self.assertRaises(MeasureError):
+            post.figures("crit_path", "/tmp")
+
+    def test_crit_path_figures_from_files(self):
+        os.environ["SIGNOFF_VDD"] = "1.2"
+        schedule = json.loads((HERE.parent / "benches" / "stim" / "crit_path.json").read_text())
+        stop = schedule["stop"]
+        signals = {f"q{bit}": [(0.0, 0.0)] for bit in range(8)}
+        for read in schedule["reads"]:          # Q right at every sample of every read
+            for bit in range(8):
+                level = VDD if read["expect"] >> bit & 1 else 0.0
+                signals[f"q{bit}"] += [(read["edge_time"] + 2 * NS, signals[f"q{bit}"][-1][1]),
+                                       (read["edge_time"] + 2.1 * NS, level)]
+        with tempfile.TemporaryDirectory() as folder:
+            write_wrdata(Path(folder) / "waves.txt", waves_from(signals, stop))
+            found = post.figures("crit_path", folder)
+        self.assertEqual(found, {"bit_errors": 0, "bits_read": 62})
+
+
+class Stimulus(unittest.TestCase):
+    def test_sleep_order_and_first_access(self):
+        sequence = Sequence()
+        sequence.idle(2)
+        release = sequence.sleep(2)
+        sequence.read(1, 0xFF)
+        (wloff_up, _), (wloff_down, _) = sequence.wloff
+        (pd_up, _), (pd_down, _) = sequence.pd
+        self.assertLess(wloff_up, pd_up)
+        self.assertEqual(pd_down, release)
+        self.assertAlmostEqual(wloff_down % PERIOD, PERIOD / 2 + 0.1 * NS, delta=1e-15)   # in CLK low
+        self.assertAlmostEqual(release % PERIOD, LAUNCH, delta=1e-15)
+        self.assertEqual(sequence.reads[0]["edge"], sequence.marks["first_access_edges"][0])
+        self.assertAlmostEqual(sequence.edge_time(sequence.reads[0]["edge"]) - release, PERIOD - LAUNCH, delta=1e-15)
+
+    def test_checkerboard_words(self):
+        self.assertEqual(word_of(checkerboard, 0), 0x00)
+        self.assertEqual(word_of(checkerboard, 1), 0xFF)
+        self.assertEqual(word_of(checkerboard, 2), 0xFF)
+        self.assertEqual(word_of(checkerboard, 31), 0x00)
+
+    def test_out_of_range_fails(self):
+        with self.assertRaises(ValueError):
+            Sequence().write(32, 0)
+        with self.assertRaises(ValueError):
+            Sequence().read(0, 256)
+
+
+if __name__ == "__main__":
+    unittest.main()
+
+
+class Decks(unittest.TestCase):
+    """Each bench deck's transient reaches the end of its generated stimulus."""
+
+    def test_transient_covers_the_schedule(self):
+        import re
+        decks = {"crit_path": "crit_path", "access": "access", "wake": "wake", "power": "power",
+                 "pd_current": "pd_current", "full_array_part": "full_array_0"}
+        for deck, stim in decks.items():
+            text = (HERE.parent / "benches" / f"{deck}.sp").read_text()
+            stop = re.search(r"(?m)^tran\s+\S+\s+([\d.]+)n\b", text)
+            self.assertIsNotNone(stop, deck)
+            schedule = json.loads((HERE.parent / "benches" / "stim" / f"{stim}.json").read_text())
+            with self.subTest(deck=deck):
+                self.assertGreaterEqual(float(stop[1]) * 1e-9, schedule["stop"] * 0.9999)
+                self.assertIn(f"stim/{stim}.inc", text)

@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+"""Writes the stimulus of the sram256 benches: benches/stim/NAME.inc (sources, kit buffers, initial
+cell states) and benches/stim/NAME.json (the schedule that tools/post.py checks against).
+
+Usage: python3 tools/gen_stimulus.py [--check]   (--check: fail if a committed file differs)
+"""
+import io
+import json
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from sramlib.schedule import Sequence, checkerboard, initial_conditions, word_of, write_files  # noqa: E402
+
+STIM = Path(__file__).resolve().parent.parent / "benches" / "stim"
+CRIT_ROW, CRIT_COLUMN = 15, 15
+# The critical row and column: row 15 holds words 30 (A0=0) and 31 (A0=1), all bits real; column 15 is
+# bit 7 of the odd words 1, 3, ..., 31.
+CRIT_ROW_WORDS = [2 * CRIT_ROW, 2 * CRIT_ROW + 1]
+CRIT_COLUMN_WORDS = [2 * row + 1 for row in range(16)]
+
+
+def crit_cells():
+    return [(CRIT_ROW, column) for column in range(16)] + [(row, CRIT_COLUMN) for row in range(15)]
+
+
+def crit_mask(address):
+    return 0xFF if address in CRIT_ROW_WORDS else 0x80
+
+
+def crit_ic(pattern):
+    lines = []
+    for row, column in crit_cells():
+        lines += initial_conditions(pattern, rows=[row], columns=[column])
+    return lines
+
+
+def inverse(pattern):
+    return lambda row, column: 1 - pattern(row, column)
+
+
+def crit_path():
+    """Checkerboard and inverse over the critical row and column: 17 words (30, and the odd words whose bit 7
+    is column 15), each written once and read twice a pattern. Along the odd words the data toggles every
+    cycle (the checkerboard alternates by row); A0 toggles between word 30 and its neighbours. A0 toggling
+    every cycle is run by the access bench at every corner and by full_array at typical."""
+    sequence = Sequence()
+    sequence.idle(2)
+    words = CRIT_ROW_WORDS[:1] + CRIT_COLUMN_WORDS
+    for name, pattern in (("checkerboard", checkerboard), ("inverse", inverse(checkerboard))):
+        for address in words:
+            sequence.write(address, word_of(pattern, address))
+        for address in words + words[::-1]:       # every word twice, the second pass in reverse order
+            sequence.read(address, word_of(pattern, address), crit_mask(address), name)
+    write_files(sequence, STIM / "crit_path", "crit_path: sram_crit, checkerboard and inverse",
+                crit_ic(inverse(checkerboard)))
+
+
+def access():
+    """Reads of a 1 and a 0 from the farthest cell (row 15, column 15: word 31, bit 7) right after a write
+    of the opposite data in its slice (word 30, column 14), and a read right after A0 toggles."""
+    sequence = Sequence()
+    sequence.idle(2)
+    measured = []
+    sequence.read(30, 0x00, 0xFF, "setup")        # Q = 0x00 before the first measured read
+    sequence.write(30, 0x00)                       # opposite data (0) in the slice
+    sequence.read(31, 0xFF, 0xFF, "access")        # a 1 from the farthest cell, Q rises
+    measured.append(len(sequence.reads) - 1)
+    sequence.write(31, 0x00)
+    sequence.write(30, 0xFF)                       # opposite data (1) in the slice
+    sequence.read(31, 0x00, 0xFF, "access")        # a 0 from the farthest cell, Q falls
+    measured.append(len(sequence.reads) - 1)
+    sequence.read(30, 0xFF, 0xFF, "access")        # A0 toggles, Q rises
+    sequence.read(31, 0x00, 0xFF, "access")        # A0 toggles back, a 0 again, Q falls
+    measured.append(len(sequence.reads) - 1)
+    sequence.write(31, 0xFF)
+    sequence.write(30, 0x00)                       # opposite data (0) in the slice again
+    sequence.read(30, 0x00, 0xFF, "access")        # Q stays 0x00
+    sequence.read(31, 0xFF, 0xFF, "access")        # a 1 right after A0 toggles, Q rises
+    measured.append(len(sequence.reads) - 1)
+    sequence.marks["measured_reads"] = measured
+    pattern = lambda row, column: 1 if row == CRIT_ROW and column % 2 else 0  # noqa: E731  word 31 = 0xFF, 30 = 0x00
+    write_files(sequence, STIM / "access", "access: sram_crit, farthest cell", crit_ic(pattern))
+
+
+def wake():
+    """From a collapsed VDDP with retained data: the inputs present a write of inverted data to a critical word
+    while the macro sleeps; the release comes just after an edge, the first read is taken at the next edge,
+    and every retained word of the critical row and column is read back. The retained pattern gives mixed
+    words (0x55 on row 15), so the first read moves Q whatever state the output latches power up in."""
+    def retained(row, column):
+        return (row + column // 2) % 2
+    sequence = Sequence(asleep=True)
+    victim = CRIT_ROW_WORDS[1]
+    sequence.sleep(3, held=(1, 1, victim, 0xFF ^ word_of(retained, victim)))
+    words = CRIT_ROW_WORDS + CRIT_COLUMN_WORDS[:-1]
+    for address in [victim] + [word for word in words if word != victim]:
+        sequence.read(address, word_of(retained, address), crit_mask(address), "retained")
+    write_files(sequence, STIM / "wake", "wake: sram_crit from a collapsed VDDP", crit_ic(retained))
+
+
+def power():
+    """A read every cycle with toggling data: words 0 (0x00) and 1 (0xFF) of the checkerboard in turn."""
+    sequence = Sequence()
+    sequence.idle(2)
+    for cycle in range(14):
+        address = cycle % 2
+        sequence.read(address, word_of(checkerboard, address), 0xFF, "power")
+    sequence.marks["window"] = [Sequence.edge_time(5), Sequence.edge_time(15)]   # ten whole cycles
+    write_files(sequence, STIM / "power", "power: sram256, a read every cycle",
+                initial_conditions(checkerboard))
+
+
+def pd_current():
+    """Power-down from the start with CLK running; the macro holds a checkerboard."""
+    sequence = Sequence(asleep=True)
+    sequence.ops += [{"ce": 0, "we": 0, "address": 0, "data": 0}] * 20
+    sequence.marks["window"] = [Sequence.edge_time(10), Sequence.edge_time(20)]   # ten whole cycles
+    write_files(sequence, STIM / "pd_current", "pd_current: sram256 asleep, CLK running",
+                initial_conditions(checkerboard))
+
+
+def full_array(part, parts=4):
+    """Part of the whole-array run: rows 4*part .. 4*part+3 (eight words). Checkerboard written, power-down
+    and wake, every word read twice; then the inverse likewise. The other cells start at the inverse."""
+    sequence = Sequence()
+    sequence.idle(2)
+    rows = range(16 // parts * part, 16 // parts * (part + 1))
+    words = [2 * row + a0 for row in rows for a0 in (0, 1)]
+    for name, pattern in (("checkerboard", checkerboard), ("inverse", inverse(checkerboard))):
+        for address in words:
+            sequence.write(address, word_of(pattern, address))
+        sequence.sleep(1)
+        for address in words + words[::-1]:
+            sequence.read(address, word_of(pattern, address), 0xFF, name)
+    write_files(sequence, STIM / f"full_array_{part}", f"full_array part {part}: sram256 rows {rows[0]}-{rows[-1]}",
+                initial_conditions(inverse(checkerboard)))
+
+
+def generate():
+    crit_path()
+    access()
+    wake()
+    power()
+    pd_current()
+    for part in range(4):
+        full_array(part)
+
+
+def main():
+    global STIM
+    if "--check" in sys.argv[1:]:
+        committed = STIM
+        with tempfile.TemporaryDirectory() as folder:
+            STIM = Path(folder)
+            generate()
+            for made in sorted(STIM.iterdir()):
+                other = committed / made.name
+                if not other.exists() or other.read_text() != made.read_text():
+                    sys.exit(f"{other} differs from what tools/gen_stimulus.py writes: run make generate")
+        return
+    STIM.mkdir(parents=True, exist_ok=True)
+    generate()
+
+
+if __name__ == "__main__":
+    main()

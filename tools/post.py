@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""Post script of the sram256 benches: reads the waveforms that a deck wrote in its run folder and the
+bench's schedule in benches/stim/, and prints the bench's figures as `name = number`.
+
+Usage (signoff runs it after each deck, from the project's root):
+    python3 tools/post.py BENCH [FOLDER]      FOLDER defaults to $SIGNOFF_DIR
+It exits non-zero, printing the reason, when the waveforms or the schedule are missing or garbled.
+"""
+import json
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from sramlib import measure  # noqa: E402
+from sramlib.waves import MeasureError, average, crossing, read_wrdata, value_at  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load(bench, folder, stem=None):
+    try:
+        schedule = json.loads((ROOT / "benches" / "stim" / f"{stem or bench}.json").read_text())
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read the schedule of {stem or bench}: {error}") from None
+    return read_wrdata(Path(folder) / "waves.txt"), schedule
+
+
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+
+
+def checkerboard_figures(bench, folder, vdd, stem=None):
+    waves, schedule = load(bench, folder, stem)
+    return dict(zip(("bit_errors", "bits_read"), measure.bit_errors(waves, schedule, vdd)))
+
+
+def access_figures(folder, vdd):
+    waves, schedule = load("access", folder)
+    reads = [schedule["reads"][index] for index in schedule["marks"]["measured_reads"]]
+    worst = max(measure.access_time(waves, read, bit, vdd, schedule) for read in reads for bit in range(8))
+    splits = [measure.signed_split(waves, read, "xdut.bl15", "xdut.blb15", "xdut.xp.sae", vdd, schedule) for read in reads]
+    early = 30e-12   # just before SAE: the transfer devices are still on
+    so = [measure.signed_split(waves, read, "xdut.xp.so7", "xdut.xp.sob7", "xdut.xp.sae", vdd, schedule, early) for read in reads]
+    dl = [measure.signed_split(waves, read, "xdut.xp.xs7.dl", "xdut.xp.xs7.dlb", "xdut.xp.sae", vdd, schedule, early) for read in reads]
+    errors, _ = measure.bit_errors(waves, schedule, vdd)
+    return {"t_access_ns": worst * 1e9, "bl_split_mv": min(splits) * 1e3, "so_split_mv": min(so) * 1e3,
+            "dl_split_mv": min(dl) * 1e3, "so_over_dl": min(s / d for s, d in zip(so, dl)),
+            "access_bit_errors": errors}
+
+
+def wake_figures(folder, vdd):
+    waves, schedule = load("wake", folder)
+    t_wake, wrong = measure.wake_time(waves, schedule, vdd)
+    release = schedule["marks"]["releases"][0]
+    return {"t_wake_ns": t_wake * 1e9 if wrong == 0 else float("nan"), "wake_errors": wrong,
+            "vdd_min_v": measure.lowest(waves, "vddm", release, release + 20e-9),
+            "vddp_95_ns": (crossing(waves, "xdut.xp.vddp", 0.95 * vdd, True, release) - release) * 1e9}
+
+
+def power_figures(folder, vdd):
+    waves, schedule = load("power", folder)
+    start, stop = schedule["marks"]["window"]
+    power = measure.mean_current(waves, "i(vmeas)", start, stop) * vdd
+    cell = abs(average(waves, "i(vfix)", start, stop))
+    widths = []
+    for edge in range(5, 15):
+        rise = crossing(waves, "xdut.wl0", vdd / 2, True, edge * schedule["period"])
+        widths.append(crossing(waves, "xdut.wl0", vdd / 2, False, rise) - rise)
+    t_wl = sum(widths) / len(widths)
+    clamps = 8 * cell * t_wl * vdd / schedule["period"]
+    return {"p_read_mw": power * 1e3, "t_wl_ns": t_wl * 1e9, "i_cell_ua": cell * 1e6,
+            "clamp_share_pct": 100 * clamps / power}
+
+
+def pd_current_figures(folder, vdd):
+    waves, schedule = load("pd_current", folder)
+    start, stop = schedule["marks"]["window"]
+    current = measure.mean_current(waves, "i(vmeas)", start, stop)
+    tail = stop - (stop - start) / 10
+    drift = value_at(waves, "xdut.xp.vddp", stop) - value_at(waves, "xdut.xp.vddp", tail)
+    return {"i_pd_ua": current * 1e6, "vddp_v": average(waves, "xdut.xp.vddp", start, stop),
+            "vddp_drift_mv": drift * 1e3, "i_start_ua": value_at(waves, "i(vmeas)", 0.0) * 1e6}
+
+
+def figures(bench, folder):
+    vdd = supply()
+    if bench in ("crit_path", "full_array_0", "full_array_1", "full_array_2", "full_array_3"):
+        return checkerboard_figures(bench, folder, vdd)
+    known = {"access": access_figures, "wake": wake_figures, "power": power_figures, "pd_current": pd_current_figures}
+    if bench not in known:
+        raise MeasureError(f"no figures are known for a bench named {bench}")
+    return known[bench](folder, vdd)
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        sys.exit(__doc__)
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")
+    try:
+        found = figures(argv[1], folder)
+    except MeasureError as error:
+        print(f"post: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,1 @@
+"""Stimulus and measurement code of the sram256 benches (product code, tested in tests/)."""

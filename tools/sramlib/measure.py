@@ -1,0 +1,114 @@
+"""The figures of the sram256 benches, from their waveforms and schedules.
+
+Each function takes the waveforms (waves.read_wrdata), the schedule (schedule.Sequence.schedule) and the
+supply, and returns numbers in the units of the locked rows. Anything that cannot be measured raises
+waves.MeasureError, which the post script turns into a failed run.
+"""
+from .schedule import WORD_BITS, column_of, row_of
+from .waves import MeasureError, average, crossing, extreme, value_at, vector
+
+UNDECIDED = 0.1   # a Q within 10 % of the supply of mid-rail counts as a wrong bit
+
+
+def bit_value(level, vdd):
+    """1, 0, or None where the level is too near mid-rail to be a logic value."""
+    if abs(level - vdd / 2) < UNDECIDED * vdd:
+        return None
+    return int(level > vdd / 2)
+
+
+def bit_errors(waves, schedule, vdd):
+    """(errors, bits_read): every compared bit of every read that is wrong or undecided counts as an error;
+    bits_read counts each cell once for each pattern, however often it is read."""
+    if not schedule["reads"]:
+        raise MeasureError("the schedule holds no read to compare")
+    errors, cells = 0, set()
+    for read in schedule["reads"]:
+        for bit in range(WORD_BITS):
+            if not read["mask"] >> bit & 1:
+                continue
+            seen = bit_value(value_at(waves, f"q{bit}", read["sample_time"]), vdd)
+            errors += seen != (read["expect"] >> bit & 1)
+            cells.add((read["pattern"], row_of(read["address"]), column_of(read["address"], bit)))
+    return errors, len(cells)
+
+
+def clock_edge(waves, read, vdd, schedule):
+    """The time at which the macro's own CLK pin crosses half the supply for this read's edge."""
+    return crossing(waves, "clk", vdd / 2, True, read["edge_time"] - schedule["period"] / 4)
+
+
+def access_time(waves, read, bit, vdd, schedule):
+    """CLK rise at the pin to Q crossing half the supply towards the expected value, in seconds.
+    Q must move: a read whose Q already held the value measures nothing and is an error."""
+    start = clock_edge(waves, read, vdd, schedule)
+    rising = bool(read["expect"] >> bit & 1)
+    return crossing(waves, f"q{bit}", vdd / 2, rising, start, read["sample_time"]) - start
+
+
+def worst_access(waves, schedule, vdd, reads, bit):
+    """The largest access time over the listed reads (indices into schedule['reads'])."""
+    if not reads:
+        raise MeasureError("no read is listed for the access time")
+    return max(access_time(waves, schedule["reads"][index], bit, vdd, schedule) for index in reads)
+
+
+def signed_split(waves, read, bit_line, bit_line_bar, strobe, vdd, schedule, before=0.0):
+    """The split BL - BLB at the strobe's rise (minus `before` seconds), signed by the expected data:
+    positive when it points the right way. Returns volts."""
+    start = clock_edge(waves, read, vdd, schedule)
+    when = crossing(waves, strobe, vdd / 2, True, start, read["sample_time"]) - before
+    split = value_at(waves, bit_line, when) - value_at(waves, bit_line_bar, when)
+    expect = read["expect"] >> 7 & 1 if read["mask"] >> 7 & 1 else None
+    if expect is None:
+        raise MeasureError("the split is measured on bit 7, which this read does not compare")
+    return split if expect else -split
+
+
+def wake_time(waves, schedule, vdd, release_index=0):
+    """(t_wake, wrong): from the PD release to the time the first access after it is valid.
+    The first access is valid at the last time any of its bits crossed half the supply between its edge
+    and its sample; at least one bit must move after the edge, or the access is not seen and the
+    measurement fails. wrong counts the retained bits read wrong after the release."""
+    release = schedule["marks"]["releases"][release_index]
+    first_edge = schedule["marks"]["first_access_edges"][release_index]
+    after = [read for read in schedule["reads"] if read["edge"] >= first_edge]
+    if not after or after[0]["edge"] != first_edge:
+        raise MeasureError("the first access after the release is not a compared read")
+    first = after[0]
+    valid = None
+    for bit in range(WORD_BITS):
+        if not first["mask"] >> bit & 1:
+            continue
+        for rising in (True, False):
+            moment = release
+            while True:
+                try:
+                    moment = crossing(waves, f"q{bit}", vdd / 2, rising, moment + 1e-15, first["sample_time"])
+                except MeasureError:
+                    break
+                if moment > first["edge_time"]:
+                    valid = max(valid or moment, moment)
+    if valid is None:
+        raise MeasureError("no compared bit of Q moved after the first access edge, so its access time is not "
+                           "seen: the first retained word must differ from what Q shows before the access")
+    wrong = sum(bit_value(value_at(waves, f"q{bit}", read["sample_time"]), vdd) != (read["expect"] >> bit & 1)
+                for read in after for bit in range(WORD_BITS) if read["mask"] >> bit & 1)
+    return valid - release, wrong
+
+
+def lowest(waves, name, start, stop):
+    return extreme(waves, name, start, stop, lowest=True)
+
+
+def mean_current(waves, current, start, stop):
+    """The mean current into the macro's VDD pin, in amperes. The benches meter it with a 0 V source
+    whose + node is the supply side, so ngspice's i(V) is positive when the macro draws current;
+    a negative mean means the meter is turned round, and is an error."""
+    mean = average(waves, current, start, stop)
+    if mean < 0:
+        raise MeasureError(f"the current {current} is negative on average: the meter is turned round")
+    return mean
+
+
+__all__ = ["bit_errors", "worst_access", "signed_split", "wake_time", "lowest", "mean_current", "vector"]

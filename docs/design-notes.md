@@ -1,0 +1,35 @@
+# Design notes: failures met, their causes and fixes
+
+Each entry is a design failure met while building the macro, with its cause and fix. Figures are from
+schematic runs (`signoff sim`), with the bench and corner named.
+
+## Bit cell and array
+- **A bench ran over 12 minutes at ss_cold (`decoder_delay`).** Cause: the 256 cells had no initial
+  state, so the operating point left them metastable (about 100 uA from VDD at the start) and they
+  resolved very slowly at cold. Fix: every bench that holds the array sets each cell's storage nodes with
+  `.ic` (a checkerboard or the bench's pattern); the run then takes about 35 s a corner.
+- **A write time read 1.14 ns (`bitcell_write`).** Cause: with `uic` a buffer's internal node started at
+  0 V, so the word line glitched at t = 0 and the measure triggered on it. Fix: initial conditions go
+  through the operating point (no `uic`), and the measure starts after the set-up.
+- **Longer cell devices leaked more, not less, at ff_hot** (3.1 nA a cell at L = 0.13 um, 5.1 nA at
+  0.18 um, 9.2 nA at 0.26 um, operating point). The cell stays at minimum length.
+
+## Control and clocking
+- **Hold race at ss_cold (`ctrl_timing`).** The clock gate (187 ps in a first cut) took longer than the
+  framer's 150 ps launch plus its input buffer, so WE and A0 reached the flops 41 ps before CLKP and the
+  gated delay T1 was only 1.10 x the flop's clock-to-Q. Fix: a wider clock gate (90 ps tt, 144 ps
+  ss_cold) and a delay on D inside the input flop; T1 is now at least 1.68 x clock-to-Q at every corner.
+- **A gate's input shorted to its output.** SPICE ignores case, so a NAND's output `wdn` was the net of its
+  input `WDN`; WDEN rose only after WLEN fell. Fix: distinct names.
+- **First control far too slow** (T1 0.68 ns, SAE 1.84 ns at tt). Cause: minimum inverters driving about
+  15 fF at the chain taps. Fix: tapered drivers on T1, SAE and the read-end tap, and stage counts set from
+  measured per-stage delays.
+- **Slow Q fall (0.37 ns at tt, `out_latch`).** QIB rose only through the weak keeper. Fix: clocked PMOS
+  pull-up stacks in the SR latch and a wider NMOS in the isolation NOR (0.21 ns).
+
+## Simulation cost
+- **The access bench took 6 min 18 s for 150 ns at tt** (sram_crit, about 1,700 devices, `method=gear
+  reltol=1e-4`, tstep 50 ps). A 40 ns cut of the same deck took about 96 s as it was, 64 s with
+  reltol=1e-3, 38 s with reltol=1e-3 and KLU, and 28 s with a 200 ps tstep as well. The configuration now
+  uses `method=gear reltol=1e-3 klu`, with tstep 100 ps in the timed benches and 200 ps in the long
+  functional ones.
