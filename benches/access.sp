@@ -1,9 +1,9 @@
 access: sram_crit, reads of a 0 and a 1 from the farthest cell after a write of opposite data and after A0 toggles
 .include ../cells/sram_crit.sp
 .include stim/access.inc
-* Supply: the bench's source through about 3 ohm (kit rsil) and a 0 V meter in the macro's VDD pin alone.
+* Supply: the bench's source through 3 ohm (kit Rparasitic) and a 0 V meter in the macro's VDD pin alone.
 VDDS vsrc 0 {vdd}
-XRS vsrc vbus 0 rsil w=4u l=0.5u
+XRS vsrc vbus Rparasitic r=3
 VMEAS vbus vddm 0
 * The framer's side (input buffers, Q registers) has a supply of its own.
 VBENCH vbench 0 {vdd}

@@ -2,9 +2,9 @@ full_array part: sram256, checkerboard and inverse over eight words with a power
 * tools/full_array.py runs four copies of this deck side by side, one for each part (stim/full_array_N.inc).
 .include ../cells/sram256.sp
 .include stim/full_array_0.inc
-* Supply: the bench's source through about 3 ohm (kit rsil) and a 0 V meter in the macro's VDD pin alone.
+* Supply: the bench's source through 3 ohm (kit Rparasitic) and a 0 V meter in the macro's VDD pin alone.
 VDDS vsrc 0 {vdd}
-XRS vsrc vbus 0 rsil w=4u l=0.5u
+XRS vsrc vbus Rparasitic r=3
 VMEAS vbus vddm 0
 * The framer's side (input buffers, Q registers) has a supply of its own.
 VBENCH vbench 0 {vdd}

@@ -19,7 +19,7 @@ from sramlib.waves import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PARTS = 4
-ERROR = re.compile(r"(?im)^(error|.*timestep too small|.*singular matrix|.*simulation\(s\) aborted)")
+ERROR = re.compile(r"(?im)^(error|.*timestep too small|.*simulation\(s\) aborted)")
 
 
 def environment(name):

@@ -33,3 +33,9 @@ schematic runs (`signoff sim`), with the bench and corner named.
   reltol=1e-3, 38 s with reltol=1e-3 and KLU, and 28 s with a 200 ps tstep as well. The configuration now
   uses `method=gear reltol=1e-3 klu`, with tstep 100 ps in the timed benches and 200 ps in the long
   functional ones.
+- **`crit_path` aborted under mismatch** ("Timestep too small" at 361 ns, in the bench's CLK buffer, seeds 4
+  and 7 at tt, `method=gear reltol=1e-3 klu`). `rshunt=1e12` did not help; reltol=1e-4 passed but at about
+  2.2 s of CPU a simulated ns, twice the cost. Cause: the bench's supply resistor was the kit's `rsil`
+  device, whose model warned of current and voltage limits at the supply's current peaks. Fix: the
+  bench supply resistor of every macro bench is the kit's plain `Rparasitic` (3 ohm); the seed-4 deck cut
+  at 370 ns then ran through in 6 min 25 s (the `rsil` deck aborted at 7 min 3 s).

@@ -15,7 +15,7 @@ layout; every run named is a `signoff sim` or `signoff run` of `signoff/sram.tom
 | R6 | Header leaks; power-down bench reads before it settles | `cells/header.sp` sized by its off current at ff_hot (L = 0.20 um); `pd_current` starts from the settled operating point, runs with CLK running and prints `i_pd_ua`, `vddp_v`, `vddp_drift_mv` and `i_start_ua` (the operating point, the cross-check) | see results in README |
 | R7 | Always-on clocked current in power-down unbudgeted | `pd_current` runs with CLK toggling at 100 MHz; the sequencer is not built, so its share is not in the figure (see S2) | open: waits for the sequencer |
 | R8 | Wake-up: a word-line pulse over retained data, and a cycle lost | Clock gate on VDD (`cells/clkgate.sp`), word-line clamps on WLOFF; `wake` starts from the settled power-down state, presents a write of inverted data to a retained word while asleep, releases PD just after an edge, and reads back every retained word of the critical row and column; prints `t_wake_ns`, `wake_errors`, `vdd_min_v` | see results in README |
-| R9 | The macro's timing rules are checked nowhere | Setup and hold of the input flop measured (`benches/blocks/ctrl_flop.sp`); the model and the sequencer are not built | open: waits for the model and the sequencer |
+| R9 | The macro's timing rules are checked nowhere | Clock-to-Q, setup and hold of the input flop measured against the framer's 150 ps launch (`benches/blocks/flop_own.sp`); the model and the sequencer are not built | open: waits for the model and the sequencer |
 | S1 | A framer that waits for READY gets its first data at about 24 ns | The access rule is now part of the interface (README, Interface): an access is taken at any CLK rise with READY high, and the framer presents CE and the address as SLEEP falls and holds them until taken. `wake` follows it: the first read is presented from the release and taken at the next edge. `seq_bench` must follow it when the sequencer is built | fixed in the benches; the sequencer part waits (pending `sequencer`) |
 | S2 | `pd_current` leaves out the sequencer | The sequencer is not built; the rule (its routed netlist, as transistors with wire loads, on the measured VDD in its sleep state with CLK running) is in the pending entry `sequencer` | open: waits for the sequencer |
 | S3 | The MPSA outputs cannot split before SAE | As R3: the transfer devices are gated by SAE, not PRED_N; the own rows on `access` check the signed SO-SOB split just before SAE | fixed (see results in README) |
