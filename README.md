@@ -45,7 +45,8 @@ rise (CE=1 WE=0 read, CE=1 WE=1 write, CE=0 nothing); Q is valid t_access after 
 next read; Q is 0 in power-down. PD=1 removes VDDP; WLOFF=1 clamps the word lines and holds the periphery's
 clock low, and changes only while CLK is low. Power-down and wake-up follow the sequencer's timing (the
 sequencer itself is not built yet; the benches drive PD and WLOFF with its timing):
-- entry after an edge with no access: WLOFF rises while CLK is low, PD a cycle later;
+- entry only with SLEEP high and no access presented: the sequencer takes CE, raises WLOFF at a CLK fall
+  only when SLEEP=1 and CE=0, drops READY together with WLOFF, and raises PD a cycle later;
 - release just after an edge k: PD falls at once, WLOFF falls at the next CLK fall, READY rises with it;
 - an access is taken at any CLK rise with READY high. The framer presents CE and the address as SLEEP
   falls and holds them until taken, so the first read after a release is taken at edge k+1.
