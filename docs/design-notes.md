@@ -39,3 +39,34 @@ schematic runs (`signoff sim`), with the bench and corner named.
   device, whose model warned of current and voltage limits at the supply's current peaks. Fix: the
   bench supply resistor of every macro bench is the kit's plain `Rparasitic` (3 ohm); the seed-4 deck cut
   at 370 ns then ran through in 6 min 25 s (the `rsil` deck aborted at 7 min 3 s).
+- **`crit_path` still aborted with the plain supply resistor** ("Timestep too small", always at the
+  internal node of the bench's CLK buffer, the kit's `sg13g2_buf_4`): at sf_cold (57 ns), ss_cold (272 ns)
+  and seed 2 at tt (321 ns) in `signoff run` of 2026-12-24 06:10; the other 12 runs gave 0 errors and 62
+  bits. None of these times is a CLK edge: the buffer's input node sits at a rail with the driving device
+  at zero drain-source voltage. Re-running the generated sf_cold deck cut at 60 ns (ngspice alone, one
+  thread): without KLU, with `abstol=1e-10` or with `maxord=3` it stopped at the same time; `method=trap`
+  passed there but stopped at 197 ns, and at 48 ns at ss_cold; reltol=1e-4 passed at about 1.5x the
+  cost. A largest step of 100 ps (`tran 500p 1050n 0 100p`, the deck's steps had been up to 500 ps)
+  passed at the same cost as before and ran all three failing decks through: 0 errors, 62 bits each, in
+  20 to 22 minutes with seven runs side by side. Fix: `crit_path` limits its step to 100 ps.
+
+## Run time of each bench at tt
+Wall time of each bench's run inside `signoff run signoff/sram.toml` of 2026-12-24 (06:10 UTC, 8 cores,
+one thread an ngspice run), from the start and end stamps of its run folder. The runs shared the cores:
+during the first 28 minutes eleven ngspice processes ran (seven `crit_path` runs and the four decks of
+`full_array`), so these times are longer than a run alone. The plan's budget is in the last column.
+
+| bench | what runs | time at tt | plan budget | state |
+|---|---|---|---|---|
+| full_array | four decks of 8 words side by side (sram256, 570 ns each) | 23.6 min | 12 min | over |
+| crit_path | sram_crit with all eight slices, 1050 ns (step 500 ps in that run) | 26.4 min (20 to 28 min a run over 13 runs) | 5 min a run | over |
+| access | sram_crit, 150 ns, step 100 ps | 3.0 min | 1 min | over |
+| wake | sram_crit from a collapsed VDDP | 3.7 min | 1 min | over |
+| sa_offset | sense_slice alone, a sample | 16 to 25 s a sample (40 samples) | 20 s | about at budget |
+| pd_current | sram256 asleep, CLK running (ff_hot, its only corner) | 1.9 min | 3 min | within |
+| power | sram256, a read every cycle, 170 ns | 5.6 min | 3 min | over |
+
+The whole `signoff run` took 54 min (real), 395 min of CPU, against the 30 min aim. The budget of
+`crit_path` (5 min a run) was set for a critical path with one real slice; with all eight slices and
+output paths real (second review, case 5) it costs about four times that, and it is 15 of the 40-odd runs.
+Cutting it needs a shorter schedule or a cheaper sram_crit; neither is done yet.
