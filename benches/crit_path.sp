@@ -28,8 +28,8 @@ XCQ7 q7 0 cparasitic c=20f
 .control
 set num_threads=1
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) 
-* Largest step 100 ps: with steps up to 500 ps the run stopped with "Timestep too small" in the CLK
-* buffer (sf_cold, ss_cold, seed 2 at tt); see docs/design-notes.md, Simulation cost.
+* Largest step 100 ps: with steps up to 500 ps (and CLK through sg13g2_buf_4) runs stopped with
+* "Timestep too small"; see docs/design-notes.md, Simulation cost.
 tran 500p 1050n 0 100p
 set wr_singlescale
 set wr_vecnames

@@ -134,10 +134,11 @@ class Sequence:
             lines += self._wrap(f"VS{name.upper()} src_{name} 0 PWL(", self._pwl(values))
         lines += self._wrap("VSPD src_pd 0 PWL(", self._pwl_events(self.pd, int(self.asleep)))
         lines += self._wrap("VSWLOFF src_wloff 0 PWL(", self._pwl_events(self.wloff, int(self.asleep)))
+        # sg13g2_buf_2 for CLK too: with sg13g2_buf_4 on CLK, ngspice stopped with "Timestep too small"
+        # at that buffer's internal node while it sat still (docs/design-notes.md, Simulation cost).
         lines.append("* Each input reaches the macro through a kit buffer, as from the framer's cells.")
         for name in ["clk", *signals, "pd", "wloff"]:
-            cell = "sg13g2_buf_4" if name == "clk" else "sg13g2_buf_2"
-            lines.append(f"XBUF_{name.upper()} {name} src_{name} vbench 0 {cell}")
+            lines.append(f"XBUF_{name.upper()} {name} src_{name} vbench 0 sg13g2_buf_2")
         return "\n".join(lines) + "\n"
 
     @staticmethod

@@ -57,7 +57,8 @@ All figures are from the **schematic**. "run A" is `signoff run signoff/sram.tom
 06:10 UTC (report `build/signoff/sram/report.json`, not committed); "run C" is the three `crit_path` decks that
 run A generated and that stopped there with "Timestep too small" (ss_cold, sf_cold, seed 2 at tt), run
 again by ngspice alone with the largest step of 100 ps that the bench now has, the same day
-(`docs/design-notes.md`, Simulation cost). Corners: tt (1.20 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C).
+(`docs/design-notes.md`, Simulation cost). Runs A and C drove the macro's CLK through the kit's
+`sg13g2_buf_4`; the benches now use `sg13g2_buf_2` for CLK as for every other input (same notes). Corners: tt (1.20 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C).
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | sf_cold | run | state |
 |---|---|---|---|---|---|---|---|---|

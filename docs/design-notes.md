@@ -48,7 +48,18 @@ schematic runs (`signoff sim`), with the bench and corner named.
   passed there but stopped at 197 ns, and at 48 ns at ss_cold; reltol=1e-4 passed at about 1.5x the
   cost. A largest step of 100 ps (`tran 500p 1050n 0 100p`, the deck's steps had been up to 500 ps)
   passed at the same cost as before and ran all three failing decks through: 0 errors, 62 bits each, in
-  20 to 22 minutes with seven runs side by side. Fix: `crit_path` limits its step to 100 ps.
+  20 to 22 minutes with seven runs side by side. `crit_path` now limits its step to 100 ps.
+- **The 100 ps step only moved the stop.** In the `signoff run` inside `.ci/run` of 2026-12-24 (07:41 UTC)
+  the three decks above passed, but seed 7 at tt stopped at 821 ns, again at the CLK buffer's internal
+  node. A probe of the sf_cold deck with 20 fF of wire on CLK showed it stopping at 2.14 ns, before the
+  first CLK edge: the buffer's internal node sat 30 nV from VDD, nothing moved, and Newton's iterations
+  did not converge there at any step. The outcome changed with the stop time of the run, the step and the
+  tolerances (reltol=1e-4, vntol=1e-5 or trtol=20 each passed one cut, abstol=1e-10 did not), so no option
+  was taken as a fix. The other 17 inputs, each through the kit's `sg13g2_buf_2`, never stopped in 45
+  runs; `sg13g2_buf_4` differs in its input stage (a two-finger PMOS). Fix: CLK is driven by
+  `sg13g2_buf_2` like the other inputs. The generated decks of sf_cold, ss_cold, seeds 2, 4 and 7 at tt,
+  ff_hot and ss_hot, re-run with that buffer by ngspice alone (eight runs side by side, 17 to 21 minutes each), all ran
+  through with 0 errors and 62 bits.
 
 ## Run time of each bench at tt
 Wall time of each bench's run inside `signoff run signoff/sram.toml` of 2026-12-24 (06:10 UTC, 8 cores,
