@@ -60,6 +60,11 @@ schematic runs (`signoff sim`), with the bench and corner named.
   `sg13g2_buf_2` like the other inputs. The generated decks of sf_cold, ss_cold, seeds 2, 4 and 7 at tt,
   ff_hot and ss_hot, re-run with that buffer by ngspice alone (eight runs side by side, 17 to 21 minutes each), all ran
   through with 0 errors and 62 bits.
+- **The CLK buffer's stop is not explained.** In `.ci/run` of 2026-12-24 (09:15 UTC), with CLK through
+  `sg13g2_buf_2`, seed 3 at tt stopped at 371 ns at that buffer's internal node (the five corners and
+  seeds 1 and 2 ran through with 0 errors, 62 bits; that run was stopped there to start the next). So the
+  stop follows the CLK buffer, whichever cell it is, and not its size. The row `checkerboard_mismatch`
+  stands in `signoff/pending` until the cause is found.
 
 ## Run time of each bench at tt
 Wall time of each bench's run inside `signoff run signoff/sram.toml` of 2026-12-24 (06:10 UTC, 8 cores,
