@@ -53,40 +53,43 @@ sequencer itself is not built yet; the benches drive PD and WLOFF with its timin
 
 ## Results (schematic)
 
-All figures are from the **schematic**. "run A" is `signoff run signoff/sram.toml` of 2026-12-24, started
-06:10 UTC (report `build/signoff/sram/report.json`, not committed); "run C" is the three `crit_path` decks that
-run A generated and that stopped there with "Timestep too small" (ss_cold, sf_cold, seed 2 at tt), run
-again by ngspice alone with the largest step of 100 ps that the bench now has, the same day
-(`docs/design-notes.md`, Simulation cost). Runs A and C drove the macro's CLK through the kit's
-`sg13g2_buf_4`; the benches now use `sg13g2_buf_2` for CLK as for every other input (same notes). Corners: tt (1.20 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C).
+All figures are from the **schematic**. "Run D" is the `signoff run signoff/sram.toml` inside `.ci/run`
+on a clean clone, 2026-12-24, started 09:48 UTC (report `build/signoff/sram/report.json`, not committed).
+Corners: tt (1.20 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C),
+sf_cold (1.08 V, -40 C). Earlier runs, with the CLK of the benches through `sg13g2_buf_4`, are in
+`docs/design-notes.md`.
 
-| row | limit | tt | ss_hot | ss_cold | ff_hot | sf_cold | run | state |
-|---|---|---|---|---|---|---|---|---|
-| full_array_errors, whole array, bit errors | 0 | 0 | | | | | A | met |
-| full_array_bits, bits read and compared | >= 512 | 512 | | | | | A | met |
-| checkerboard_errors, critical row and column | 0 | 0 | 0 | 0 (C) | 0 | 0 (C) | A, C | met |
-| checkerboard_bits, distinct bits | >= 62 | 62 | 62 | 62 (C) | 62 | 62 (C) | A, C | met |
-| checkerboard_mismatch, 10 seeds at tt, worst | 0 | 0 in each of 10 (seed 2: C) | | | | | A, C | met |
-| access, CLK to Q, ns | <= 4.0 | 1.834 | 3.052 | 3.071 | 1.308 | 2.332 | A | met on the schematic; the drawn slice is not built |
-| access_typical (stretch), ns | <= 2.5 | 1.834 | | | | | A | met on the schematic |
-| bl_split, signed, mV | >= 72 | 744 | 687 | 714 | 731 | 591 | A | met |
-| sa_offset, sigma of 40 seeds, mV | <= 12 | 6.85 | | | | | A | met on the schematic |
-| split_over_sigma (goal) | >= 6 | 86.3 (591 mV / 6.85 mV) | | | | | A | met |
-| wake, release to first correct read, ns | <= 20 | 11.75 | 13.02 | 13.03 | 11.20 | 12.27 | A | met |
-| wake_fast (stretch), ns | <= 5 | 11.75 | 13.02 | 13.03 | 11.20 | 12.27 | A | not met (pending) |
-| pd_current, uA | <= 2 | | | | 1.227 | | A | met |
-| read_power, mW | <= 0.5 | 0.257 | | | | | A | met |
-| own: mpsa_early_split, SO-SOB just before SAE, signed, mV | >= 36 | 273 | 268 | 246 | 313 | 243 | A | met |
-| own: mpsa_early_split_ratio, over DL-DLB | >= 0.5 | 0.58 | 0.61 | 0.65 | 0.56 | 0.66 | A | met |
-| own: wake_retained_errors | 0 | 0 | 0 | 0 | 0 | 0 | A | met |
-| own: sa_offset_kat_pos / kat_neg, mV (known 20 / -20) | 18.5..21.5 / -21.5..-18.5 | 20.24 / -19.79 | | | | | A | met |
-| model_access, seq_* | | | | | | | | not built (pending) |
+| row | limit | tt | ss_hot | ss_cold | ff_hot | sf_cold | state (run D) |
+|---|---|---|---|---|---|---|---|
+| full_array_errors, whole array, bit errors | 0 | 0 | | | | | pass |
+| full_array_bits, bits read and compared | >= 512 | 512 | | | | | pass |
+| checkerboard_errors, critical row and column | 0 | 0 | 0 | 0 | 0 | 0 | pass |
+| checkerboard_bits, distinct bits | >= 62 | 62 | 62 | 62 | 62 | 62 | pass |
+| checkerboard_mismatch, 10 seeds at tt | 0 | 0 in each of 9 seeds that ran through; seed 3: ngspice stopped | | | | | pending (ngspice stopped in a seed) |
+| access, CLK to Q, ns | <= 4.0 | 1.861 | 3.070 | 3.091 | 1.320 | 2.367 | pass (schematic; the drawn slice is not built) |
+| access_typical (stretch), ns | <= 2.5 | 1.861 | | | | | stretch, met |
+| bl_split, signed, mV | >= 72 | 748 | 685 | 713 | 735 | 619 | pass |
+| sa_offset, sigma of 40 seeds, mV | <= 12 | 6.85 | | | | | pass (schematic) |
+| split_over_sigma (goal) | >= 6 | 90.3 (619 mV / 6.85 mV) | | | | | met |
+| wake, release to first correct read, ns | <= 20 | 11.77 | 13.03 | 13.07 | 11.21 | 12.26 | pass |
+| wake_fast (stretch), ns | <= 5 | 11.77 | 13.03 | 13.07 | 11.21 | 12.26 | stretch, not met (pending) |
+| pd_current, uA | <= 2 | | | | 1.259 | | pass |
+| read_power, mW | <= 0.5 | 0.257 | | | | | pass |
+| own: mpsa_early_split, SO-SOB just before SAE, signed, mV | >= 36 | 277 | 267 | 245 | 311 | 256 | pass |
+| own: mpsa_early_split_ratio, over DL-DLB | >= 0.5 | 0.57 | 0.61 | 0.65 | 0.58 | 0.69 | pass |
+| own: wake_retained_errors | 0 | 0 | 0 | 0 | 0 | 0 | pass |
+| own: sa_offset_kat_pos / kat_neg, mV (known 20 / -20) | 18.5..21.5 / -21.5..-18.5 | 20.24 / -19.79 | | | | | pass / pass |
+| model_access, seq_* | | | | | | | not built (pending) |
 
-Other figures of the same runs: read power tt has a word line on for 0.88 ns a read and the word-line
-clamps' share of it is 25.5%; wake prints the lowest VDD at the pin during wake (1.186 V at tt, 1.069 V at
-ss_hot) and VDDP reaching 95% in 0.84 ns (ff_hot) to 1.65 ns (ss_hot); pd_current holds VDDP at 33 mV
-(ff_hot) with a drift of 0 mV over its window. The planted fault `mpsa_transfer_on_pred` (transfer devices
-gated by PRED_N) drives mpsa_early_split to -39.7 mV at tt and is caught (run A).
+Other figures of run D: at tt a read keeps its word line on 0.89 ns and the word-line clamps
+take 25.5% of the read power; during wake the lowest VDD at the pin is
+1.186 / 1.069 / 1.073 / 1.296 / 1.072 V (tt / ss_hot / ss_cold / ff_hot / sf_cold) and VDDP
+reaches 95% in 1.11 / 1.65 / 1.53 / 0.84 / 1.30 ns; `pd_current` holds VDDP at
+33 mV at ff_hot with a drift of 0.000 mV over its window. The planted fault
+`mpsa_transfer_on_pred` (transfer devices gated by PRED_N) was not shown caught in run D: ngspice stopped
+its `access` run at tt at 91 ns, at the internal node of the bench's CLK buffer, so signoff's `faults`
+check failed (listed in `signoff/pending`). In run A (CLK through `sg13g2_buf_4`) the same fault drove
+`mpsa_early_split` to -39.7 mV at tt and was caught.
 
 ## Running it
 
@@ -104,7 +107,7 @@ ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and make. Only a 
 `.ci/run` installs what it uses, runs `make test` and `signoff run` on each configuration in `signoff/`,
 and prints `signoff/pending`, the list of rows not met yet and parts not built yet.
 
-A whole `signoff run` takes about 54 minutes on 8 cores (run A), against the 30 minute aim;
+A whole `signoff run` takes about 51 to 56 minutes on 8 cores (run A, run D), against the 30 minute aim;
 `crit_path` (15 runs of about 20 minutes each) is most of it. Each bench's run time is in
 `docs/design-notes.md` (Run time of each bench at tt).
 

@@ -65,6 +65,10 @@ schematic runs (`signoff sim`), with the bench and corner named.
   seeds 1 and 2 ran through with 0 errors, 62 bits; that run was stopped there to start the next). So the
   stop follows the CLK buffer, whichever cell it is, and not its size. The row `checkerboard_mismatch`
   stands in `signoff/pending` until the cause is found.
+- **The same stop hit the planted fault's run.** In `.ci/run` of 2026-12-24 (09:48 UTC, run D), seed 3
+  stopped again at 371 ns (the stop repeats exactly run to run), and the access run of the fault
+  `mpsa_transfer_on_pred` stopped at tt at 91 ns at the CLK buffer's internal node, so the fault was not
+  shown caught; it is listed in `signoff/pending`. Every other run of run D ran through.
 
 ## Run time of each bench at tt
 Wall time of each bench's run inside `signoff run signoff/sram.toml` of 2026-12-24 (06:10 UTC, 8 cores,
@@ -86,3 +90,5 @@ The whole `signoff run` took 54 min (real), 395 min of CPU, against the 30 min a
 `crit_path` (5 min a run) was set for a critical path with one real slice; with all eight slices and
 output paths real (second review, case 5) it costs about four times that, and it is 15 of the 40-odd runs.
 Cutting it needs a shorter schedule or a cheaper sram_crit; neither is done yet.
+The `signoff run` inside `.ci/run` of 2026-12-24 (09:48 UTC, CLK through `sg13g2_buf_2`, crit_path with a
+100 ps largest step) took 51 min (real) and 382 min of CPU; its crit_path runs that ran through took 20 to 24 min each.
