@@ -88,7 +88,7 @@ reaches 95% in 1.11 / 1.65 / 1.53 / 0.84 / 1.30 ns; `pd_current` holds VDDP at
 33 mV at ff_hot with a drift of 0.000 mV over its window. The planted fault
 `mpsa_transfer_on_pred` (transfer devices gated by PRED_N) was not shown caught in run D: ngspice stopped
 its `access` run at tt at 91 ns, at the internal node of the bench's CLK buffer, so signoff's `faults`
-check failed (listed in `signoff/pending`). In run A (CLK through `sg13g2_buf_4`) the same fault drove
+check failed (listed in `signoff/pending`). In the `signoff run` of 06:10 UTC the same day (CLK through `sg13g2_buf_4`) the same fault drove
 `mpsa_early_split` to -39.7 mV at tt and was caught.
 
 ## Running it
@@ -107,7 +107,7 @@ ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and make. Only a 
 `.ci/run` installs what it uses, runs `make test` and `signoff run` on each configuration in `signoff/`,
 and prints `signoff/pending`, the list of rows not met yet and parts not built yet.
 
-A whole `signoff run` takes about 51 to 56 minutes on 8 cores (run A, run D), against the 30 minute aim;
+A whole `signoff run` takes about 51 to 56 minutes on 8 cores (the runs of 06:10 and 09:48 UTC, 2026-12-24), against the 30 minute aim;
 `crit_path` (15 runs of about 20 minutes each) is most of it. Each bench's run time is in
 `docs/design-notes.md` (Run time of each bench at tt).
 
