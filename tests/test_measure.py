@@ -143,6 +143,51 @@ class Split(unittest.TestCase):
         self.assertAlmostEqual(measure.signed_split(waves, zero, "bl", "blb", "sae", VDD, schedule), -0.1, places=6)
 
 
+class HeldBitLines(unittest.TestCase):
+    """A read of word 31 (bit 7 on column 15, column 14 half-selected): known dips on each line."""
+
+    def make(self, dips, expect=0x80):
+        edge = 1
+        signals = {"clk": clock([edge], 20 * NS)}
+        for line in ("bl14", "blb14", "bl15", "blb15"):
+            depth = dips.get(line, 0.0)
+            signals[f"xdut.{line}"] = [(0.0, VDD), (11 * NS, VDD), (12 * NS, VDD - depth), (13 * NS, VDD)]
+        read = read_entry(edge, 31, expect)
+        return waves_from(signals, 20 * NS), read, schedule_of([read])
+
+    def test_known_lowest_level(self):
+        waves, read, schedule = self.make({"bl14": 0.1, "blb15": 0.9})      # BLB15 is the read's low side
+        self.assertAlmostEqual(measure.held_bit_line_low(waves, read, VDD, schedule), VDD - 0.1, places=6)
+
+    def test_worst_in_both_orders(self):
+        for dips in ({"bl14": 0.1, "blb14": 0.3}, {"bl14": 0.3, "blb14": 0.1}):
+            waves, read, schedule = self.make(dips)
+            self.assertAlmostEqual(measure.held_bit_line_low(waves, read, VDD, schedule), VDD - 0.3, places=6)
+
+    def test_high_side_follows_expected_data(self):
+        waves, read, schedule = self.make({"bl15": 0.2, "blb15": 0.5}, expect=0x80)
+        self.assertAlmostEqual(measure.held_bit_line_low(waves, read, VDD, schedule), VDD - 0.2, places=6)
+        waves, read, schedule = self.make({"bl15": 0.5, "blb15": 0.2}, expect=0x00)
+        self.assertAlmostEqual(measure.held_bit_line_low(waves, read, VDD, schedule), VDD - 0.2, places=6)
+
+    def test_even_word_swaps_the_columns(self):
+        waves, read, schedule = self.make({"bl15": 0.4, "blb14": 0.9})
+        read = dict(read, address=30)                                         # column 14 selected, reading a 1
+        self.assertAlmostEqual(measure.held_bit_line_low(waves, read, VDD, schedule), VDD - 0.4, places=6)
+
+    def test_missing_line_fails(self):
+        waves, read, schedule = self.make({})
+        del waves["xdut.blb14"]
+        with self.assertRaises(MeasureError):
+            measure.held_bit_line_low(waves, read, VDD, schedule)
+
+    def test_bit_7_not_compared_fails(self):
+        waves, read, schedule = self.make({})
+        read = dict(read, mask=0x01)
+        with self.assertRaises(MeasureError):
+            measure.held_bit_line_low(waves, read, VDD, schedule)
+
+
 class BitErrors(unittest.TestCase):
     def make(self, q_values, reads):
         signals = {f"q{bit}": [(0.0, q_values[bit])] for bit in range(8)}
@@ -208,7 +253,7 @@ class Post(unittest.TestCase):
     def test_missing_waveforms_fail(self):
         os.environ["SIGNOFF_VDD"] = "1.2"
         with tempfile.TemporaryDirectory() as folder, self.assertRaises(MeasureError):
-            post.figures("crit_path", folder)
+            post.figures("crit_path_0", folder)
 
     def test_unknown_bench_and_missing_supply_fail(self):
         os.environ["SIGNOFF_VDD"] = "1.2"
@@ -216,11 +261,11 @@ class Post(unittest.TestCase):
             post.figures("nobench", "/tmp")
         del os.environ["SIGNOFF_VDD"]
         with self.assertRaises(MeasureError):
-            post.figures("crit_path", "/tmp")
+            post.figures("crit_path_0", "/tmp")
 
     def test_crit_path_figures_from_files(self):
         os.environ["SIGNOFF_VDD"] = "1.2"
-        schedule = json.loads((HERE.parent / "benches" / "stim" / "crit_path.json").read_text())
+        schedule = json.loads((HERE.parent / "benches" / "stim" / "crit_path_0.json").read_text())
         stop = schedule["stop"]
         signals = {f"q{bit}": [(0.0, 0.0)] for bit in range(8)}
         for read in schedule["reads"]:          # Q right at every sample of every read
@@ -230,8 +275,8 @@ class Post(unittest.TestCase):
                                        (read["edge_time"] + 2.1 * NS, level)]
         with tempfile.TemporaryDirectory() as folder:
             write_wrdata(Path(folder) / "waves.txt", waves_from(signals, stop))
-            found = post.figures("crit_path", folder)
-        self.assertEqual(found, {"bit_errors": 0, "bits_read": 62})
+            found = post.figures("crit_path_0", folder)
+        self.assertEqual(found, {"bit_errors": 0, "bits_read": 31})
 
 
 class Stimulus(unittest.TestCase):
@@ -271,7 +316,7 @@ class Decks(unittest.TestCase):
 
     def test_transient_covers_the_schedule(self):
         import re
-        decks = {"crit_path": "crit_path", "access": "access", "wake": "wake", "power": "power",
+        decks = {"crit_path_part": "crit_path_0", "access": "access", "wake": "wake", "power": "power",
                  "pd_current": "pd_current", "full_array_part": "full_array_0"}
         for deck, stim in decks.items():
             text = (HERE.parent / "benches" / f"{deck}.sp").read_text()

@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-"""Writes the stimulus of the sram256 benches: benches/stim/NAME.inc (sources, kit buffers, initial
-cell states) and benches/stim/NAME.json (the schedule that tools/post.py checks against).
-
-Usage: python3 tools/gen_stimulus.py [--check]   (--check: fail if a committed file differs)
-"""
+# ------------------------------------------------------------------------------------------------
+# gen_stimulus.py: writes the generated stimulus of the macro benches
+# ------------------------------------------------------------------------------------------------
+# Usage: python3 tools/gen_stimulus.py [--check]; writes benches/stim/NAME.inc and NAME.json.
 import io
 import json
 import sys
@@ -41,20 +40,21 @@ def inverse(pattern):
 
 
 def crit_path():
-    """Checkerboard and inverse over the critical row and column: 17 words (30, and the odd words whose bit 7
-    is column 15), each written once and read twice a pattern. Along the odd words the data toggles every
-    cycle (the checkerboard alternates by row); A0 toggles between word 30 and its neighbours. A0 toggling
-    every cycle is run by the access bench at every corner and by full_array at typical."""
-    sequence = Sequence()
-    sequence.idle(2)
+    """Checkerboard and inverse over the critical row and column, one deck each (run side by side): 17 words
+    (30, and the odd words whose bit 7 is column 15), each written and read once. Along the odd words the
+    data toggles every cycle (the checkerboard alternates by row); A0 toggles between word 30 and its
+    neighbours. Each deck starts from the other pattern, so every cell is written to its opposite value.
+    full_array reads every word twice at typical; the access bench toggles A0 every cycle at every corner."""
     words = CRIT_ROW_WORDS[:1] + CRIT_COLUMN_WORDS
-    for name, pattern in (("checkerboard", checkerboard), ("inverse", inverse(checkerboard))):
+    for part, (name, pattern) in enumerate((("checkerboard", checkerboard), ("inverse", inverse(checkerboard)))):
+        sequence = Sequence()
+        sequence.idle(2)
         for address in words:
             sequence.write(address, word_of(pattern, address))
-        for address in words + words[::-1]:       # every word twice, the second pass in reverse order
+        for address in words:
             sequence.read(address, word_of(pattern, address), crit_mask(address), name)
-    write_files(sequence, STIM / "crit_path", "crit_path: sram_crit, checkerboard and inverse",
-                crit_ic(inverse(checkerboard)))
+        write_files(sequence, STIM / f"crit_path_{part}", f"crit_path part {part}: sram_crit, {name}",
+                    crit_ic(inverse(pattern)))
 
 
 def access():
@@ -97,7 +97,11 @@ def wake():
     words = CRIT_ROW_WORDS + CRIT_COLUMN_WORDS[:-1]
     for address in [victim] + [word for word in words if word != victim]:
         sequence.read(address, word_of(retained, address), crit_mask(address), "retained")
-    write_files(sequence, STIM / "wake", "wake: sram_crit from a collapsed VDDP", crit_ic(retained))
+    # The collapsed rail is set, not solved for: with the header off, VDDP hangs on leakage alone and the
+    # operating point failed over to ngspice's transient fallback. Every node on VDDP follows it to 0 V.
+    collapsed = ["* Defined start: VDDP collapsed to 0 V (header off); the array's cells hold the retained pattern.",
+                 ".ic v(xdut.xp.vddp)=0"]
+    write_files(sequence, STIM / "wake", "wake: sram_crit from a collapsed VDDP", collapsed + crit_ic(retained))
 
 
 def power():

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
-"""Post script of the sram256 benches: reads the waveforms that a deck wrote in its run folder and the
-bench's schedule in benches/stim/, and prints the bench's figures as `name = number`.
-
-Usage (signoff runs it after each deck, from the project's root):
-    python3 tools/post.py BENCH [FOLDER]      FOLDER defaults to $SIGNOFF_DIR
-It exits non-zero, printing the reason, when the waveforms or the schedule are missing or garbled.
-"""
+# ------------------------------------------------------------------------------------------------
+# post.py: post script of the macro benches
+# ------------------------------------------------------------------------------------------------
+# Usage: python3 tools/post.py BENCH [FOLDER]   (FOLDER defaults to $SIGNOFF_DIR)
+# Missing or garbled waveforms or schedules fail the run.
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -18,11 +17,11 @@ from sramlib.waves import MeasureError, average, crossing, read_wrdata, value_at
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def load(bench, folder, stem=None):
+def load(stem, folder):
     try:
-        schedule = json.loads((ROOT / "benches" / "stim" / f"{stem or bench}.json").read_text())
+        schedule = json.loads((ROOT / "benches" / "stim" / f"{stem}.json").read_text())
     except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read the schedule of {stem or bench}: {error}") from None
+        raise MeasureError(f"cannot read the schedule of {stem}: {error}") from None
     return read_wrdata(Path(folder) / "waves.txt"), schedule
 
 
@@ -33,8 +32,8 @@ def supply():
         raise MeasureError("SIGNOFF_VDD is not set to a number") from None
 
 
-def checkerboard_figures(bench, folder, vdd, stem=None):
-    waves, schedule = load(bench, folder, stem)
+def checkerboard_figures(folder, vdd, stem):
+    waves, schedule = load(stem, folder)
     return dict(zip(("bit_errors", "bits_read"), measure.bit_errors(waves, schedule, vdd)))
 
 
@@ -46,10 +45,11 @@ def access_figures(folder, vdd):
     early = 30e-12   # just before SAE: the transfer devices are still on
     so = [measure.signed_split(waves, read, "xdut.xp.so7", "xdut.xp.sob7", "xdut.xp.sae", vdd, schedule, early) for read in reads]
     dl = [measure.signed_split(waves, read, "xdut.xp.xs7.dl", "xdut.xp.xs7.dlb", "xdut.xp.sae", vdd, schedule, early) for read in reads]
+    held = min(measure.held_bit_line_low(waves, read, vdd, schedule) for read in reads)
     errors, _ = measure.bit_errors(waves, schedule, vdd)
     return {"t_access_ns": worst * 1e9, "bl_split_mv": min(splits) * 1e3, "so_split_mv": min(so) * 1e3,
             "dl_split_mv": min(dl) * 1e3, "so_over_dl": min(s / d for s, d in zip(so, dl)),
-            "access_bit_errors": errors}
+            "bl_held_min_v": held, "bl_held_min_pct": 100 * held / vdd, "access_bit_errors": errors}
 
 
 def wake_figures(folder, vdd):
@@ -88,8 +88,8 @@ def pd_current_figures(folder, vdd):
 
 def figures(bench, folder):
     vdd = supply()
-    if bench in ("crit_path", "full_array_0", "full_array_1", "full_array_2", "full_array_3"):
-        return checkerboard_figures(bench, folder, vdd)
+    if re.fullmatch(r"(crit_path|full_array)_\d", bench):
+        return checkerboard_figures(folder, vdd, bench)
     known = {"access": access_figures, "wake": wake_figures, "power": power_figures, "pd_current": pd_current_figures}
     if bench not in known:
         raise MeasureError(f"no figures are known for a bench named {bench}")
@@ -98,7 +98,7 @@ def figures(bench, folder):
 
 def main(argv):
     if len(argv) not in (2, 3):
-        sys.exit(__doc__)
+        sys.exit("usage: post.py BENCH [FOLDER]")
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")
     try:
         found = figures(argv[1], folder)

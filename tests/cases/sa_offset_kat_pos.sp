@@ -246,10 +246,12 @@ let c_x = (c_xlo + c_xhi)/2
   let c_spl = $t_spl*1e3
   let c_dec = ($t_dec - $t_decb) gt 0
   let c_res = abs($t_dec - $t_decb) gt $t_vh
-if c_bad ne 0
-  echo "Error: the ends of the search range did not decide 0 and 1 (offset out of range or amplifier unresolved)"
-end
+* undecided ends: no figure, so the run fails
 echo "search bracket, requested mV: $&c_xlo to $&c_xhi"
-echo "offset_mv = $&c_spl"
+if c_bad ne 0
+  echo "Error: the ends of the search range did not decide 0 and 1 (offset out of range or amplifier unresolved); no offset printed"
+else
+  echo "offset_mv = $&c_spl"
+end
 .endc
 .end

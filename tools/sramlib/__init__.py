@@ -1,1 +1,3 @@
-"""Stimulus and measurement code of the sram256 benches (product code, tested in tests/)."""
+# ------------------------------------------------------------------------------------------------
+# sramlib: stimulus and measurement code of the macro benches
+# ------------------------------------------------------------------------------------------------

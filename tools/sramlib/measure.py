@@ -1,9 +1,7 @@
-"""The figures of the sram256 benches, from their waveforms and schedules.
-
-Each function takes the waveforms (waves.read_wrdata), the schedule (schedule.Sequence.schedule) and the
-supply, and returns numbers in the units of the locked rows. Anything that cannot be measured raises
-waves.MeasureError, which the post script turns into a failed run.
-"""
+# ------------------------------------------------------------------------------------------------
+# measure.py: figures of the macro benches from waveforms and schedules
+# ------------------------------------------------------------------------------------------------
+# Anything that cannot be measured raises MeasureError, which fails the run.
 from .schedule import WORD_BITS, column_of, row_of
 from .waves import MeasureError, average, crossing, extreme, value_at, vector
 
@@ -65,6 +63,21 @@ def signed_split(waves, read, bit_line, bit_line_bar, strobe, vdd, schedule, bef
     return split if expect else -split
 
 
+def held_bit_line_low(waves, read, vdd, schedule, prefix="xdut."):
+    """The lowest level, over the read's CLK high phase, of the bit lines that must stay high: both lines
+    of the unselected column of bit 7's pair (held by its clamp under a half-selected cell) and the
+    selected column's high side (BL for a 1, BLB for a 0). Returns volts."""
+    if not read["mask"] >> 7 & 1:
+        raise MeasureError("the held bit lines are measured on bit 7, which this read does not compare")
+    selected = column_of(read["address"], 7)
+    unselected = selected ^ 1
+    high_side = "bl" if read["expect"] >> 7 & 1 else "blb"
+    lines = [f"{prefix}bl{unselected}", f"{prefix}blb{unselected}", f"{prefix}{high_side}{selected}"]
+    start = clock_edge(waves, read, vdd, schedule)
+    stop = start + schedule["period"] / 2
+    return min(lowest(waves, line, start, stop) for line in lines)
+
+
 def wake_time(waves, schedule, vdd, release_index=0):
     """(t_wake, wrong): from the PD release to the time the first access after it is valid.
     The first access is valid at the last time any of its bits crossed half the supply between its edge
@@ -111,4 +124,4 @@ def mean_current(waves, current, start, stop):
     return mean
 
 
-__all__ = ["bit_errors", "worst_access", "signed_split", "wake_time", "lowest", "mean_current", "vector"]
+__all__ = ["bit_errors", "worst_access", "signed_split", "held_bit_line_low", "wake_time", "lowest", "mean_current", "vector"]

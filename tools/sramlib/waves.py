@@ -1,9 +1,8 @@
-"""Reading ngspice `wrdata` files and finding values and crossings in them.
-
-The benches write their waveforms with `set wr_singlescale` and `set wr_vecnames`, so the file is a
-header line of names (the first is `time`) and one row of numbers a time point. Anything else is an
-error: a check that cannot read its input must fail, never pass.
-"""
+# ------------------------------------------------------------------------------------------------
+# waves.py: ngspice wrdata files, their values and crossings
+# ------------------------------------------------------------------------------------------------
+# Anything but a single-scale file with a line of names is an error: a check that cannot read
+# its input fails.
 import bisect
 import math
 

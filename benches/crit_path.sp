@@ -1,38 +1,0 @@
-crit_path: sram_crit, checkerboard and inverse over the critical row and column (bit_errors, bits_read by tools/post.py)
-.include ../cells/sram_crit.sp
-.include stim/crit_path.inc
-* Supply: the bench's source through 3 ohm (kit Rparasitic) and a 0 V meter in the macro's VDD pin alone.
-VDDS vsrc 0 {vdd}
-XRS vsrc vbus Rparasitic r=3
-VMEAS vbus vddm 0
-* The framer's side (input buffers, Q registers) has a supply of its own.
-VBENCH vbench 0 {vdd}
-XDUT clk ce we a4 a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 pd wloff q7 q6 q5 q4 q3 q2 q1 q0 vddm 0 sram_crit
-* Each Q drives a kit register's D input and 20 fF of wire (register clock held low: a functional run, not a timed one).
-XQR0 qr0 qrn0 0 q0 vbench vbench 0 sg13g2_dfrbp_1
-XCQ0 q0 0 cparasitic c=20f
-XQR1 qr1 qrn1 0 q1 vbench vbench 0 sg13g2_dfrbp_1
-XCQ1 q1 0 cparasitic c=20f
-XQR2 qr2 qrn2 0 q2 vbench vbench 0 sg13g2_dfrbp_1
-XCQ2 q2 0 cparasitic c=20f
-XQR3 qr3 qrn3 0 q3 vbench vbench 0 sg13g2_dfrbp_1
-XCQ3 q3 0 cparasitic c=20f
-XQR4 qr4 qrn4 0 q4 vbench vbench 0 sg13g2_dfrbp_1
-XCQ4 q4 0 cparasitic c=20f
-XQR5 qr5 qrn5 0 q5 vbench vbench 0 sg13g2_dfrbp_1
-XCQ5 q5 0 cparasitic c=20f
-XQR6 qr6 qrn6 0 q6 vbench vbench 0 sg13g2_dfrbp_1
-XCQ6 q6 0 cparasitic c=20f
-XQR7 qr7 qrn7 0 q7 vbench vbench 0 sg13g2_dfrbp_1
-XCQ7 q7 0 cparasitic c=20f
-.control
-set num_threads=1
-save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) 
-* Largest step 100 ps: with steps up to 500 ps (and CLK through sg13g2_buf_4) runs stopped with
-* "Timestep too small"; see docs/design-notes.md, Simulation cost.
-tran 500p 1050n 0 100p
-set wr_singlescale
-set wr_vecnames
-wrdata waves.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) 
-.endc
-.end

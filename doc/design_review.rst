@@ -1,0 +1,228 @@
+=====================================================================================================
+design_review.rst: the design review's findings and their cover
+=====================================================================================================
+
+1. Scope
+========
+
+This table records each finding of the design review of the plan of record ("Design review of the
+plan of record", findings R1 to R9, and its second round, findings L1 to L5), of the review of the
+interface (cases S1 to S5), and of the review of the first cut (repairs C1 to C6). Each row gives the
+failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+
+Severity is one of three grades. *High* means a wrong bit, a missed limit or a sign-off that cannot
+run. *Medium* means a figure that reads wrong or a margin that is not shown. *Low* means a record or a
+cost that is out of place.
+
+Run E is the ``signoff run`` of every configuration inside ``.ci/run`` on a clean clone of
+2026-12-24 (its start time and figures are in ``README.md``, Results). The sign-off figures named here
+are those of run E unless another run is named; "schematic" and "extracted" say where each comes from.
+
+2. Findings of the plan's review
+================================
+
+The first table holds the nine findings of the first round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R1
+     - Input latches transparent in CLK low reopen while the word line and write enable still fall, so
+       the next word's data or a glitching row is written into the current word.
+     - high
+     - Edge-triggered input flops at CLKP rise (``cells/inflop.sp``); every bench launches CE, WE, A and
+       D 150 ps after CLK rise (``tools/sramlib/schedule.py``).
+     - ``full_array`` at tt (A0 and D toggle every cycle, every word read twice) and ``crit_path`` at
+       five corners and 10 seeds: ``bit_errors`` 0.
+   * - R2
+     - Data lines never precharged: a read right after a write of opposite data sees a false split.
+     - high
+     - Data-line precharge and equalise on PRED_N in the sense slice; ``bl_split_mv`` signed by the
+       expected data.
+     - ``access`` reads a 1 and a 0 from the farthest cell right after a write of opposite data, and
+       after A0 toggles, at five corners; ``bl_split`` row (extracted slice).
+   * - R3
+     - An MPSA with SAE as its only control either loses its early split or cannot forget the last read.
+     - high
+     - Transfer PMOS on SAE, equaliser on the internal nodes, outputs tied to the data lines while
+       PRED_N is low (``cells/mpsa.sp``).
+     - Own rows ``mpsa_early_split`` and ``mpsa_early_split_ratio`` on ``access`` at five corners;
+       fault ``mpsa_transfer_on_pred`` caught in ``signoff/sram.toml`` and ``signoff/slice.toml``.
+   * - R4
+     - Word line on for the whole high phase: the clamps' current overruns the power budget, and the
+       MPSA can write back an inverted split.
+     - medium
+     - Self-timed word-line end after SAE in ``cells/control.sp``.
+     - ``power`` prints ``t_wl_ns`` and ``clamp_share_pct`` at tt; ``full_array`` reads every word
+       twice.
+   * - R5
+     - CI time not worked out from run cost.
+     - low
+     - ``crit_path`` reads each word once and runs its two patterns as two decks side by side; every
+       bench's CPU time is recorded (``doc/design-notes.md``, section 5).
+     - Run E's wall and CPU time, in ``doc/design-notes.md``, section 5.
+   * - R6
+     - The header leaks, and a short power-down bench reads before VDDP settles.
+     - high
+     - Header sized by its off current at ff_hot (L = 0.20 um); ``pd_current`` takes the current
+       through the macro's VDD pin once VDDP has settled.
+     - ``pd_current`` at ff_hot prints ``i_pd_ua``, ``vddp_v`` and ``vddp_drift_mv``.
+   * - R7
+     - The framer's clock keeps running in power-down; clocked current is unbudgeted.
+     - high
+     - ``pd_current`` runs with CLK toggling at 100 MHz; the periphery's clock is gated by WLOFF.
+     - ``pd_current`` at ff_hot. The sequencer's share waits for the sequencer (``signoff/pending``,
+       ``sequencer``).
+   * - R8
+     - Wake-up: a word-line pulse over retained data when the rail returns during CLK high, and a
+       cycle lost to an edge-sampled release.
+     - high
+     - Clock gate on VDD, WLOFF changes only in CLK low, PD falls with the release, first read at
+       the next CLK rise.
+     - ``wake`` from a collapsed VDDP with a write of inverted data presented while asleep, at five
+       corners: ``t_wake_ns`` and ``wake_retained_errors``.
+   * - R9
+     - The macro's timing rules are checked nowhere.
+     - medium
+     - Setup and hold of the input flop measured (``benches/blocks/flop_own.sp``); the model that
+       marks broken rules waits.
+     - ``flop_own`` at the locked corners and the crossings (``doc/crossings.md``); the model's bench
+       is pending (``signoff/pending``, ``model``).
+
+3. Findings of the interface review
+===================================
+
+The second table holds the five cases found between the parts of the interface.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - S1
+     - A framer that waits for READY gets its first data a cycle late.
+     - medium
+     - An access is taken at any CLK rise with READY high; the framer presents it from the release.
+     - ``wake`` takes its first read at the edge after the release, at five corners.
+   * - S2
+     - ``pd_current`` leaves out the sequencer.
+     - medium
+     - None yet: the sequencer is not built.
+     - Pending (``signoff/pending``, ``sequencer``).
+   * - S3
+     - The MPSA outputs cannot split before SAE when the transfer devices sit on PRED_N.
+     - high
+     - Transfer devices on SAE (as R3).
+     - As R3.
+   * - S4
+     - Sleep entry cannot see accesses, so a write can be lost.
+     - high
+     - None yet: the rule (the sequencer takes CE) is written in the pending entry.
+     - Pending (``signoff/pending``, ``sequencer``).
+   * - S5
+     - ``sram_crit`` reaches only part of the critical row and column; repeated reads inflate the count.
+     - high
+     - All eight slices real in ``sram_crit``; ``bits_read`` counts each cell once a pattern.
+     - ``checkerboard_bits`` 62 at five corners; ``tests/test_measure.py`` (distinct cells).
+
+4. Findings of the second round
+===============================
+
+The third table holds the five findings of the second round of the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - L1
+     - A sequencer clock gate on raw CLK costs more than the power-down budget leaves.
+     - high
+     - None yet: the sequencer is not built; its clocking rule is in the pending entry.
+     - Pending (``signoff/pending``, ``sequencer``).
+   * - L2
+     - A model built on the bit-line split does not time the read.
+     - medium
+     - None yet: the model is not built.
+     - Pending (``signoff/pending``, ``model``).
+   * - L3
+     - The planted MPSA fault stops testing anything once the slice is drawn.
+     - high
+     - The patch makes the same slip in ``cells/mpsa.sp`` and in ``layout/sense_slice.py``, and the
+       fault's build draws the copy's slice again.
+     - Fault ``mpsa_transfer_on_pred`` caught in both configurations (run E).
+   * - L4
+     - CI cannot reach 30 minutes with ``crit_path`` at 8 minutes a run.
+     - medium
+     - ``crit_path`` cut (C2); CPU table in ``doc/design-notes.md``, section 5.
+     - Run E.
+   * - L5
+     - The MPSA's early-split ratio may fail once SO and SOB carry drawn wire.
+     - medium
+     - Transfer PMOS widened from 0.6 um to 1.0 um before drawing.
+     - ``mpsa_early_split_ratio`` on the extracted slice at five corners (``signoff/sram.toml``) and
+       ``slice_so_over_dl`` (``signoff/slice.toml``).
+
+5. Repairs found at the review of the first cut
+===============================================
+
+The last table holds the repairs that the review of the first cut asked for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - C1
+     - ngspice stopped with "Timestep too small" at the internal node of the bench's CLK buffer:
+       ``crit_path`` seed 3 at tt at 371 ns, and the planted fault's ``access`` at tt at 91 ns.
+     - high
+     - The benches drive every input from its source through the framer driver's output resistance
+       (kit ``Rparasitic``, 1 kohm) and the pin's wire (kit ``cparasitic``, 5 fF) in place of a kit
+       buffer. Nothing in the macro changed.
+     - ``make regressions`` runs both cases again; both run through in every ``signoff run``
+       (``checkerboard_mismatch`` holds seed 3; the fault reruns ``access`` at tt).
+   * - C2
+     - CI took 44.8 minutes, ``crit_path`` 80 % of its CPU.
+     - medium
+     - ``crit_path`` reads each word once (``full_array`` reads every word twice), runs its two
+       patterns as two decks side by side, and lets the error control pick the step.
+     - Run E; ``doc/design-notes.md``, section 5.
+   * - C3
+     - ``wake`` started from a failed operating point (singular matrix, gmin stepping).
+     - medium
+     - The deck sets VDDP to 0 V (the collapsed rail) and every retained cell with ``.ic``.
+     - ``wake`` at five corners; its log holds no gmin stepping.
+   * - C4
+     - The offset search printed a figure when its range ends did not decide 0 and 1.
+     - high
+     - The search prints no ``offset_mv`` then, so the run fails.
+     - ``tests/test_offset_search.py`` runs the undecided case ``tests/cases/sa_offset_undecided.sp``.
+   * - C5
+     - The review table was kept outside its document.
+     - low
+     - This file.
+     - None needed.
+   * - C6
+     - Files out of the house style.
+     - low
+     - The files touched in this work follow it.
+     - None: a reading, not a run.

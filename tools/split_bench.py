@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# split_bench.py: command bench running one deck's parts side by side
+# ------------------------------------------------------------------------------------------------
+# Usage: python3 tools/split_bench.py BENCH TEMPLATE PARTS   (run by signoff, from the project's root)
+# Part k is TEMPLATE with its stimulus stim/BENCH_0.inc replaced by stim/BENCH_k.inc. The parts'
+# bit errors and distinct bits read are summed; any failed part fails the bench.
+# A part that ngspice stops with "Timestep too small" runs once more with its largest step cut from
+# 100 ps to 50 ps, and is counted in retried_parts: the stop is a Newton failure of the kit's MOS model that
+# moves with the step sequence (doc/design-notes.md, section 5). A second stop fails the part.
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from post import checkerboard_figures, supply  # noqa: E402
+from sramlib.waves import MeasureError  # noqa: E402
+
+ROOT  = Path(__file__).resolve().parent.parent
+ERROR = re.compile(r"(?im)^(error|.*timestep too small|.*simulation\(s\) aborted)")
+STOP  = re.compile(r"(?im)timestep too small")
+
+
+# ------------------------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------------------------
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set: run this through signoff")
+    return value
+
+
+def capped(text):
+    """The deck with its transient's largest step cut from 100 ps to 50 ps."""
+    capped_text, count = re.subn(r"(?m)^tran (\S+) (\S+) 0 100p$", r"tran \1 \2 0 50p", text)
+    if count != 1:
+        raise MeasureError("the template must hold one `tran TSTEP TSTOP 0 100p` line")
+    return capped_text
+
+
+def deck(bench, template, part):
+    text = (ROOT / template).read_text()
+    first = f"stim/{bench}_0.inc"
+    if first not in text:
+        raise MeasureError(f"{template} does not include {first}")
+    text = text.replace(first, f"stim/{bench}_{part}.inc")
+
+    # absolute includes: the deck runs in its own folder
+    folder = (ROOT / template).parent
+    text = re.sub(r"(?m)^\.include (\S+)", lambda m: f".include {(folder / m[1]).resolve()}", text)
+
+    title, body = text.split("\n", 1)
+    header = f'.include "{environment("SIGNOFF_HEADER")}"\n.include "{environment("SIGNOFF_NETLIST")}"\n'
+    return f"{title} {part}\n{header}{body}"
+
+
+# ------------------------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------------------------
+def start(place):
+    (place / "waves.txt").unlink(missing_ok=True)
+    log = open(place / "run.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+    log.close()
+    return process
+
+
+def main(argv):
+    if len(argv) != 4 or not argv[3].isdigit() or int(argv[3]) < 1:
+        raise MeasureError("usage: split_bench.py BENCH TEMPLATE PARTS")
+    bench, template, parts = argv[1], argv[2], int(argv[3])
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = supply()
+
+    # start every part
+    runs = []
+    for part in range(parts):
+        place = folder / f"part{part}"
+        place.mkdir(parents=True, exist_ok=True)
+        text = deck(bench, template, part)
+        capped(text)                      # the retry's form, checked before any run
+        (place / "run.sp").write_text(text)
+        runs.append((part, place, start(place)))
+
+    # collect and sum; a part that stopped runs once more with a smaller step
+    errors = bits = retried = 0
+    failed = []
+    for part, place, process in runs:
+        code = process.wait()
+        if STOP.search((place / "run.log").read_text(errors="replace")):
+            retried += 1
+            (place / "run.log").rename(place / "stopped.log")
+            (place / "run.sp").write_text(capped((place / "run.sp").read_text()))
+            code = start(place).wait()
+        text = (place / "run.log").read_text(errors="replace")
+        if code != 0 or ERROR.search(text):
+            failed.append(f"part {part}: ngspice exit {code}, see {place / 'run.log'}")
+            continue
+        try:
+            found = checkerboard_figures(place, vdd, f"{bench}_{part}")
+        except MeasureError as error:
+            failed.append(f"part {part}: {error}")
+            continue
+        print(f"part{part}_bit_errors = {found['bit_errors']}")
+        errors += found["bit_errors"]
+        bits += found["bits_read"]
+
+    if failed:
+        raise MeasureError("; ".join(failed))
+    print(f"bit_errors = {errors}")
+    print(f"bits_read = {bits}")
+    print(f"retried_parts = {retried}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        sys.exit(f"split_bench: {error}")

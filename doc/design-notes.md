@@ -1,0 +1,99 @@
+# Design notes: failures met, their causes and fixes
+
+## 1. Scope
+Each entry below is a design failure met while building the macro, with its cause and its fix. Figures
+are from runs of `signoff sim` or `signoff run`, each with its bench, corner and date named; "schematic"
+means every block as its transistor netlist, "extracted" means the sense slice as extracted from its
+layout and the other blocks as schematics.
+
+## 2. Bit cell and array
+- **A bench ran over 12 minutes at ss_cold (`decoder_delay`).** Cause: the 256 cells had no initial
+  state, so the operating point left them metastable (about 100 uA from VDD at the start) and they
+  resolved very slowly at cold. Fix: every bench that holds the array sets each cell's storage nodes with
+  `.ic` (a checkerboard or the bench's pattern); the run then takes about 35 s a corner.
+- **A write time read 1.14 ns (`bitcell_write`).** Cause: with `uic` a buffer's internal node started at
+  0 V, so the word line glitched at t = 0 and the measure triggered on it. Fix: initial conditions go
+  through the operating point (no `uic`), and the measure starts after the set-up.
+- **Longer cell devices leaked more, not less, at ff_hot** (3.1 nA a cell at L = 0.13 um, 5.1 nA at
+  0.18 um, 9.2 nA at 0.26 um, operating point). The cell stays at minimum length.
+
+## 3. Control and clocking
+- **Hold race at ss_cold (`ctrl_timing`).** The clock gate (187 ps in a first cut) took longer than the
+  framer's 150 ps launch plus the bench's input buffer of that time, so WE and A0 reached the flops 41 ps before CLKP and the
+  gated delay T1 was only 1.10 x the flop's clock-to-Q. Fix: a wider clock gate (90 ps tt, 144 ps
+  ss_cold) and a delay on D inside the input flop; T1 is now at least 1.68 x clock-to-Q at every corner.
+- **A gate's input shorted to its output.** SPICE ignores case, so a NAND's output `wdn` was the net of its
+  input `WDN`; WDEN rose only after WLEN fell. Fix: distinct names.
+- **First control far too slow** (T1 0.68 ns, SAE 1.84 ns at tt). Cause: minimum inverters driving about
+  15 fF at the chain taps. Fix: tapered drivers on T1, SAE and the read-end tap, and stage counts set from
+  measured per-stage delays.
+- **Slow Q fall (0.37 ns at tt, `out_latch`).** QIB rose only through the weak keeper. Fix: clocked PMOS
+  pull-up stacks in the SR latch and a wider NMOS in the isolation NOR (0.21 ns).
+
+## 4. Sense amplifier and the drawn slice
+- **The early split would not survive drawn wire on SO and SOB.** The ratio of the MPSA's output split to
+  the data-line split just before SAE is set by the transfer PMOS's lag into SO's capacitance: 0.57 at
+  tt with no wire on SO (schematic, 2026-12-24). Fix, before drawing: the transfer PMOS XPT and XPTB
+  went from 0.6 um to 1.0 um. On the schematic the ratio rose to 0.61 at tt (`access`, 16:46 UTC).
+- **The drawn data lines carried 15 to 20 fF, not the 1 fF estimated.** In the first floorplan the
+  column selects and the write driver sat apart in the slice's middle row, so DL and DLB crossed it, and
+  SO and SOB crossed a ten-track channel between the amplifier's rows (3.9 and 4.0 fF). The split at
+  SAE fell from 769 mV on the schematic to 563 mV extracted at tt (`access`, 16:46 and 16:59 UTC). Fix:
+  the column-select PMOS joined the data-line precharge and the write driver in one row, the neighbouring
+  rows share their channels, and a VSS track runs between DL and DLB: DL 12.0 fF, DLB 12.6 fF, SO 3.2 fF,
+  SOB 3.3 fF (extracted, `signoff run signoff/slice.toml`, 17:33 UTC). The split at SAE is then 637 mV
+  at tt and the early-split ratio 0.65 (`access`, extracted, 17:37 UTC); access is unchanged, since SAE
+  is timed by the control chain. The budgets of 1 to 2 fF on SO and SOB are not met.
+
+## 5. Benches and simulation
+- **The access bench took 6 min 18 s for 150 ns at tt** (sram_crit, about 1,700 devices, `method=gear
+  reltol=1e-4`, tstep 50 ps). A 40 ns cut of the same deck took about 96 s as it was, 64 s with
+  reltol=1e-3, 38 s with reltol=1e-3 and KLU, and 28 s with a 200 ps tstep as well. The configuration now
+  uses `method=gear reltol=1e-3 klu`, with tstep 100 ps in the timed benches and 200 ps in the long
+  functional ones.
+- **`crit_path` aborted under mismatch** ("Timestep too small" at 361 ns, in the bench's CLK buffer, seeds 4
+  and 7 at tt, `method=gear reltol=1e-3 klu`). `rshunt=1e12` did not help; reltol=1e-4 passed but at about
+  2.2 s of CPU a simulated ns, twice the cost. Cause: the bench's supply resistor was the kit's `rsil`
+  device, whose model warned of current and voltage limits at the supply's current peaks. Fix: the
+  bench supply resistor of every macro bench is the kit's plain `Rparasitic` (3 ohm); the seed-4 deck cut
+  at 370 ns then ran through in 6 min 25 s (the `rsil` deck aborted at 7 min 3 s).
+- **ngspice stopped with "Timestep too small" at the bench's CLK buffer.** In the first cut every input
+  reached the macro through a kit buffer. Runs stopped at that buffer's internal node while it sat at a
+  rail: `crit_path` seed 3 at tt at 371 ns, the planted fault's `access` at tt at 91 ns, and others before
+  them with `sg13g2_buf_4`. The stop repeated exactly, moved with the step limit, the tolerances and the
+  stop time, and followed the CLK buffer whichever kit cell it was. Fix, in the benches alone: each input
+  is its source through the framer driver's output resistance (kit `Rparasitic`, 1 kohm, between a kit
+  buf_2 and buf_4 by their Liberty delay slopes) and the pin's wire (kit `cparasitic`, 5 fF). Both
+  stopped cases then ran through (`signoff sim`, 2026-12-24 16:24 to 16:36 UTC): the fault's `access` at
+  tt read `mpsa_early_split` -35.0 mV (caught), and `crit_path` seed 3 at tt gave 0 errors and 62 bits.
+  `make regressions` runs both cases again.
+- **The stop at the CLK pin is still possible.** With the buffers gone, runs stopped at the macro's CLK
+  pin itself: both `crit_path` decks at tt with `trtol=20` (52 and 271 ns), the same with CLK from a PWL
+  source in place of the PULSE (116 and 152 ns), and `full_array` part 1 at tt with the default `trtol`
+  and no step cap (479.95 ns, the start of a CLK rise), 2026-12-24 16:56 to 17:25 UTC. The 52 ns case
+  repeats exactly in 45 s and served as a probe: `itl4` of 50 or 200, `vntol=1e-5`, `gmin=1e-11` and a
+  100 ohm or 300 ohm clock driver each left the stop or moved it; `method=trap`, `abstol=1e-10` and
+  `maxord=1` moved it later. At the stop the clock gate's input NMOS sat at a drain-source voltage of a
+  few microvolts changing sign step to step, as the buffer's devices did in the first cut: the kit's MOS
+  model fails Newton's iteration there. No setting removed it, so the split command bench
+  (`tools/split_bench.py`) runs a part that stops once more with its largest step cut from 100 ps to
+  50 ps, and prints the count as `retried_parts`; a second stop fails the bench. Its tests plant both
+  cases with a stand-in for ngspice.
+- **Large steps flipped a retained cell.** With no step cap (to save time), `crit_path` at the crossing
+  ff, 1.08 V, 105 C read 7 wrong bits: cell row 15, column 1 lost its 1 at 242.8 ns while its word line
+  was at 0 V, inside steps of 0.28 and 0.41 ns (`make crossings`, 17:11 UTC). The same deck with a
+  100 ps largest step held the cell and read every bit right (18:06 UTC). The functional benches keep the
+  100 ps cap; `trtol` stays at its default.
+- **`wake` started from a failed operating point.** With the header off, VDDP hangs on leakage alone:
+  the operating point met a singular matrix and went through gmin stepping, leaving the periphery's
+  latches unsettled. Fix: the deck sets VDDP to 0 V (the collapsed rail) and every retained cell with
+  `.ic`; the log of the same run at tt then shows neither (16:36 UTC), and `t_wake_ns` read 11.70 ns
+  against 11.77 ns before.
+- **The offset search printed a figure it could not decide.** `benches/sa_offset.sp` echoed an error
+  but still printed `offset_mv` when the ends of its range did not decide 0 and 1. Fix: it prints no
+  figure then, so the run fails. A first test case with a +150 mV offset source did not test this: the
+  source shifts the measured split as well, so the search returned 150.3 mV, a right answer. The case
+  kept, `tests/cases/sa_offset_undecided.sp`, ties SO to SOB so that nothing decides; its test
+  (`tests/test_offset_search.py`) fails if an offset is printed.
+
+@@CPU@@
