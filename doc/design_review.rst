@@ -15,7 +15,7 @@ run. *Medium* means a figure that reads wrong or a margin that is not shown. *Lo
 cost that is out of place.
 
 Run E is the ``signoff run`` of every configuration inside ``.ci/run`` on a clean clone of
-2026-12-24 (its start time and figures are in ``README.md``, Results). The sign-off figures named here
+2026-12-24, started 18:48 UTC (its figures are in ``README.md``, section 4). The sign-off figures named here
 are those of run E unless another run is named; "schematic" and "extracted" say where each comes from.
 
 2. Findings of the plan's review
@@ -66,7 +66,8 @@ The first table holds the nine findings of the first round.
      - low
      - ``crit_path`` reads each word once and runs its two patterns as two decks side by side; every
        bench's CPU time is recorded (``doc/design-notes.md``, section 5).
-     - Run E's wall and CPU time, in ``doc/design-notes.md``, section 5.
+     - Run E's wall and CPU time, in ``doc/design-notes.md``, section 6: 43.4 minutes and 315 CPU
+       minutes, over the 30 minute aim (open, ``signoff/pending``, ``budget:ci_time``).
    * - R6
      - The header leaks, and a short power-down bench reads before VDDP settles.
      - high
@@ -168,8 +169,9 @@ The third table holds the five findings of the second round of the plan's review
    * - L4
      - CI cannot reach 30 minutes with ``crit_path`` at 8 minutes a run.
      - medium
-     - ``crit_path`` cut (C2); CPU table in ``doc/design-notes.md``, section 5.
-     - Run E.
+     - ``crit_path`` cut (C2); CPU table in ``doc/design-notes.md``, section 6.
+     - Run E: about 8.5 CPU minutes a ``crit_path`` run, over the 5 minute budget (open,
+       ``signoff/pending``, ``budget:crit_path_run``).
    * - L5
      - The MPSA's early-split ratio may fail once SO and SOB carry drawn wire.
      - medium
@@ -198,14 +200,15 @@ The last table holds the repairs that the review of the first cut asked for.
      - The benches drive every input from its source through the framer driver's output resistance
        (kit ``Rparasitic``, 1 kohm) and the pin's wire (kit ``cparasitic``, 5 fF) in place of a kit
        buffer. Nothing in the macro changed.
-     - ``make regressions`` runs both cases again; both run through in every ``signoff run``
-       (``checkerboard_mismatch`` holds seed 3; the fault reruns ``access`` at tt).
+     - ``make regressions`` runs both cases again; both ran through in run E (``crit_path`` seed 3,
+       0 errors; the fault's ``access`` at tt, caught). A stop at the CLK pin is still possible, so
+       ``tools/split_bench.py`` runs a stopped part once more with a smaller step and counts it.
    * - C2
      - CI took 44.8 minutes, ``crit_path`` 80 % of its CPU.
      - medium
      - ``crit_path`` reads each word once (``full_array`` reads every word twice), runs its two
        patterns as two decks side by side, and lets the error control pick the step.
-     - Run E; ``doc/design-notes.md``, section 5.
+     - Run E; ``doc/design-notes.md``, section 6.
    * - C3
      - ``wake`` started from a failed operating point (singular matrix, gmin stepping).
      - medium
@@ -226,3 +229,14 @@ The last table holds the repairs that the review of the first cut asked for.
      - low
      - The files touched in this work follow it.
      - None: a reading, not a run.
+   * - C7
+     - With no step cap, ngspice flipped a retained cell inside 0.3 to 0.4 ns steps: ``crit_path`` at
+       ff, 1.08 V, 105 C read 7 wrong bits.
+     - high
+     - The functional benches keep a 100 ps largest step.
+     - ``make crossings``: ``crit_path`` at all eight crossings, 0 errors (``doc/crossings.md``).
+   * - C8
+     - The drawn slice balances at -15.4 mV without mismatch, so the known-answer offset decks miss.
+     - medium
+     - None yet: the cause is not analysed; the worst split at SAE is 14 times offset plus 3 sigma.
+     - Listed misses ``sa_offset_kat_pos`` and ``sa_offset_kat_neg``; goal ``sa_offset_kat_span``.

@@ -130,6 +130,32 @@ class Access(unittest.TestCase):
             measure.worst_access(waves, schedule, VDD, [], 7)
 
 
+class LatestQ(Access):
+    """The latest Q crossing after its edge, over the reads of a run."""
+
+    def test_known_latest_in_both_orders(self):
+        for delays in ([1.5 * NS, 2.5 * NS], [2.5 * NS, 1.5 * NS]):
+            waves, schedule = self.make(delays, [True, False])
+            for read in schedule["reads"]:
+                read["mask"] = 0x80                 # q7 alone is in the waveforms
+            self.assertAlmostEqual(measure.latest_q_time(waves, schedule, VDD), 2.5 * NS, delta=1e-13)
+
+    def test_no_bit_moving_fails(self):
+        waves, schedule = self.make([1.5 * NS, 2.0 * NS], [True, False])
+        waves["q0"] = [0.0] * len(waves["time"])   # q0 never moves
+        for read in schedule["reads"]:
+            read["mask"] = 0x01
+        with self.assertRaises(MeasureError):
+            measure.latest_q_time(waves, schedule, VDD)
+
+    def test_missing_q_fails(self):
+        waves, schedule = self.make([1.5 * NS, 2.0 * NS], [True, False])
+        for read in schedule["reads"]:
+            read["mask"] = 0x81                     # q0 is not in the waveforms
+        with self.assertRaises(MeasureError):
+            measure.latest_q_time(waves, schedule, VDD)
+
+
 class Split(unittest.TestCase):
     def test_sign_follows_expected_data(self):
         edge = 1
@@ -276,6 +302,7 @@ class Post(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write_wrdata(Path(folder) / "waves.txt", waves_from(signals, stop))
             found = post.figures("crit_path_0", folder)
+        self.assertAlmostEqual(found.pop("q_latest_ns"), 2.05, delta=1e-6)
         self.assertEqual(found, {"bit_errors": 0, "bits_read": 31})
 
 

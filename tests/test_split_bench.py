@@ -67,6 +67,7 @@ class SplitBench(unittest.TestCase):
         self.assertEqual(figures["bit_errors"], "0")
         self.assertEqual(figures["bits_read"], "62")
         self.assertEqual(figures["retried_parts"], "0")
+        self.assertAlmostEqual(float(figures["q_latest_ns"]), 2.05, delta=1e-4)
 
     def test_a_wrong_bit_in_either_part_is_counted(self):
         for part in ("0", "1"):

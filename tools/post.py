@@ -34,7 +34,9 @@ def supply():
 
 def checkerboard_figures(folder, vdd, stem):
     waves, schedule = load(stem, folder)
-    return dict(zip(("bit_errors", "bits_read"), measure.bit_errors(waves, schedule, vdd)))
+    found = dict(zip(("bit_errors", "bits_read"), measure.bit_errors(waves, schedule, vdd)))
+    found["q_latest_ns"] = measure.latest_q_time(waves, schedule, vdd) * 1e9
+    return found
 
 
 def access_figures(folder, vdd):

@@ -4,7 +4,8 @@
 # ------------------------------------------------------------------------------------------------
 # Usage: python3 tools/split_bench.py BENCH TEMPLATE PARTS   (run by signoff, from the project's root)
 # Part k is TEMPLATE with its stimulus stim/BENCH_0.inc replaced by stim/BENCH_k.inc. The parts'
-# bit errors and distinct bits read are summed; any failed part fails the bench.
+# bit errors and distinct bits read are summed, and the latest Q crossing after an edge is printed
+# beside them as the analog figure that shows mismatch acting; any failed part fails the bench.
 # A part that ngspice stops with "Timestep too small" runs once more with its largest step cut from
 # 100 ps to 50 ps, and is counted in retried_parts: the stop is a Newton failure of the kit's MOS model that
 # moves with the step sequence (doc/design-notes.md, section 5). A second stop fails the part.
@@ -87,6 +88,7 @@ def main(argv):
 
     # collect and sum; a part that stopped runs once more with a smaller step
     errors = bits = retried = 0
+    latest = 0.0
     failed = []
     for part, place, process in runs:
         code = process.wait()
@@ -107,12 +109,14 @@ def main(argv):
         print(f"part{part}_bit_errors = {found['bit_errors']}")
         errors += found["bit_errors"]
         bits += found["bits_read"]
+        latest = max(latest, found["q_latest_ns"])
 
     if failed:
         raise MeasureError("; ".join(failed))
     print(f"bit_errors = {errors}")
     print(f"bits_read = {bits}")
     print(f"retried_parts = {retried}")
+    print(f"q_latest_ns = {latest:.6g}")
 
 
 if __name__ == "__main__":

@@ -31,6 +31,29 @@ def bit_errors(waves, schedule, vdd):
     return errors, len(cells)
 
 
+def latest_q_time(waves, schedule, vdd):
+    """The latest time, after its read's CLK edge, at which any compared bit of Q crosses half the
+    supply before the read's sample, in seconds: an analog figure of the run beside its error count.
+    A run in which no compared bit ever moves measures nothing, and is an error."""
+    latest = None
+    for read in schedule["reads"]:
+        for bit in range(WORD_BITS):
+            if not read["mask"] >> bit & 1:
+                continue
+            vector(waves, f"q{bit}")                # a missing Q fails here, not as "no crossing"
+            for rising in (True, False):
+                moment = read["edge_time"]
+                while True:
+                    try:
+                        moment = crossing(waves, f"q{bit}", vdd / 2, rising, moment + 1e-15, read["sample_time"])
+                    except MeasureError:
+                        break
+                    latest = max(latest or 0.0, moment - read["edge_time"])
+    if latest is None:
+        raise MeasureError("no compared bit of Q moved in any read")
+    return latest
+
+
 def clock_edge(waves, read, vdd, schedule):
     """The time at which the macro's own CLK pin crosses half the supply for this read's edge."""
     return crossing(waves, "clk", vdd / 2, True, read["edge_time"] - schedule["period"] / 4)
@@ -124,4 +147,4 @@ def mean_current(waves, current, start, stop):
     return mean
 
 
-__all__ = ["bit_errors", "worst_access", "signed_split", "held_bit_line_low", "wake_time", "lowest", "mean_current", "vector"]
+__all__ = ["bit_errors", "latest_q_time", "worst_access", "signed_split", "held_bit_line_low", "wake_time", "lowest", "mean_current", "vector"]

@@ -55,7 +55,63 @@ sequencer itself is not built yet; the benches drive PD and WLOFF with its timin
 - an access is taken at any CLK rise with READY high. The framer presents CE and the address as SLEEP
   falls and holds them until taken, so the first read after a release is taken at edge k+1.
 
-@RESULTS@
+## 4. Results
+All figures in this section come from run E, the `.ci/run` on a clean clone of 2026-12-24, started
+18:48 UTC (reports `build/signoff/sram/report.json` and `build/signoff/slice/report.json`, not
+committed). In every bench that holds it the sense slice is its netlist extracted from
+`layout/sense_slice.py` (capacitance only); every other block is its schematic with junction areas and
+estimated wire loads. signoff's own tables label the macro's rows "schematic" for that reason. The
+corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C)
+and sf_cold (1.08 V, -40 C).
+
+The specification's rows and the project's own rows read as follows.
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | sf_cold | source | state |
+|---|---|---|---|---|---|---|---|---|
+| full_array_errors / full_array_bits, whole array | 0 / >= 512 | 0 / 512 | | | | | slice extracted | met |
+| checkerboard_errors / checkerboard_bits | 0 / >= 62 | 0 / 62 | 0 / 62 | 0 / 62 | 0 / 62 | 0 / 62 | slice extracted | met |
+| checkerboard_mismatch, 10 seeds at tt | 0 | 0 in each seed | | | | | slice extracted | see below |
+| access, CLK to Q, ns | <= 4.0 | 1.876 | 3.110 | 3.099 | 1.339 | 2.371 | slice extracted | met |
+| access_typical (stretch), ns | <= 2.5 | 1.876 | | | | | slice extracted | met |
+| bl_split, signed, mV | >= 72 | 637.4 | 597.7 | 620.5 | 630.0 | 476.7 | slice extracted | met |
+| sa_offset, sigma of 40 seeds, mV | <= 12 | 6.08 | | | | | slice extracted | met |
+| split_over_sigma (goal) | >= 6 | 78.4 (476.7 / 6.08) | | | | | slice extracted | met |
+| wake, release to first correct read, ns | <= 20 | 11.73 | 12.96 | 12.95 | 11.19 | 12.21 | slice extracted | met |
+| wake_fast (stretch), ns | <= 5 | 11.73 | 12.96 | 12.95 | 11.19 | 12.21 | slice extracted | not met (pending) |
+| pd_current, uA | <= 2 | | | | 1.226 | | slice extracted | met |
+| read_power, mW | <= 0.5 | 0.281 | | | | | slice extracted | met |
+| own: mpsa_early_split, mV | >= 36 | 230.2 | 224.2 | 211.5 | 267.2 | 206.5 | slice extracted | met |
+| own: mpsa_early_split_ratio | >= 0.5 | 0.646 | 0.671 | 0.694 | 0.658 | 0.701 | slice extracted | met |
+| own: bl_held_min, share of VDD, % | >= 60 | 76.0 | 78.6 | 79.5 | 74.0 | 78.4 | slice extracted | met |
+| own: wake_retained_errors | 0 | 0 | 0 | 0 | 0 | 0 | slice extracted | met |
+| own: sa_offset_kat_pos / _neg, mV | 18.5..21.5 / -21.5..-18.5 | 4.59 / -35.43 | | | | | slice extracted | missed (pending) |
+| own: sa_offset_kat_span (goal), mV | 38.5..41.5 | 40.02 | | | | | slice extracted | not in run E |
+| model_access, seq_* | | | | | | | | not built (pending) |
+
+In run E the row `checkerboard_mismatch` read 0 errors and 62 bits in every one of its 10 seeds, but
+signoff refused it as an error: with a count alone nothing showed that mismatch acted. The command bench
+now prints `q_latest_ns`, the latest Q crossing after an edge, beside the count. The known-answer offset
+decks miss because the drawn slice has an offset of its own without mismatch, -15.4 mV at tt (the mean
+of the 40 samples is -14.9 mV); their span, 40.02 mV, is the search's known answer, now a goal.
+
+The drawn slice's own configuration, `signoff/slice.toml`, ended SIGNOFF PASS in run E: DRC 0
+violations, LVS matched (36 devices, 19 ports), 549.1 um2, and its rows on the extracted slice read as
+follows.
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| slice_so_over_dl | >= 0.5 | 0.830 | 0.799 | 0.808 | 0.737 | 0.849 |
+| slice_so_split, mV | >= 36 | 297.4 | 145.8 | 146.4 | 432.7 | 189.6 |
+| slice_read_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+
+Both planted faults of the slice (`slice_input_finger_swapped`, caught by LVS, and
+`mpsa_transfer_on_pred`, caught by `slice_so_over_dl`) and the macro's `mpsa_transfer_on_pred` (caught
+by `mpsa_early_split`) were caught in run E. At tt a read keeps its word line on 0.90 ns and the
+word-line clamps take 23.7 % of the read power; the lowest VDD at the pin during wake is 1.187 V at tt.
+Run E took 43.4 minutes of wall time and 315 minutes of CPU, against the 30 minute aim
+(`doc/design-notes.md`, section 6). The crossings of the specification's ranges are in
+`doc/crossings.md` (schematic).
+
 
 ## 5. Running it
 The project needs the sign-off command `signoff` (a tool of this machine, not part of the project),

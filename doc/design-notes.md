@@ -45,12 +45,24 @@ layout and the other blocks as schematics.
   at tt and the early-split ratio 0.65 (`access`, extracted, 17:37 UTC); access is unchanged, since SAE
   is timed by the control chain. The budgets of 1 to 2 fF on SO and SOB are not met.
 
+- **The drawn slice has an offset of its own.** The known-answer offset decks read +4.59 and -35.43 mV
+  at tt in run E, where the schematic gave +20.2 and -19.8 mV: the extracted slice balances at -15.4 mV
+  without mismatch, and the 40 mismatch samples average -14.9 mV (sigma 6.08 mV). The cause is not
+  analysed yet; the drawn data lines differ by 0.6 fF (12.0 against 12.6 fF) and couple to different
+  neighbours (DL to BL0 1.86 fF, DLB to VDDP 1.29 fF). Even so the worst split at SAE, 476.7 mV at
+  sf_cold, is 14 times the offset plus three sigma (33.6 mV). The decks keep their limits and stand as listed
+  misses; their span, 40.02 mV, is checked as the goal `sa_offset_kat_span`.
+
 ## 5. Benches and simulation
 - **The access bench took 6 min 18 s for 150 ns at tt** (sram_crit, about 1,700 devices, `method=gear
   reltol=1e-4`, tstep 50 ps). A 40 ns cut of the same deck took about 96 s as it was, 64 s with
   reltol=1e-3, 38 s with reltol=1e-3 and KLU, and 28 s with a 200 ps tstep as well. The configuration now
   uses `method=gear reltol=1e-3 klu`, with tstep 100 ps in the timed benches and 200 ps in the long
   functional ones.
+- **signoff refused a mismatch row that printed only counts.** In run E `checkerboard_mismatch` read 0
+  errors and 62 bits in each of its 10 seeds, and signoff called it an error, since equal counts show
+  nothing of mismatch acting. The split command bench now prints `q_latest_ns` (the latest Q crossing
+  after an edge, from `measure.latest_q_time`) beside the counts.
 - **`crit_path` aborted under mismatch** ("Timestep too small" at 361 ns, in the bench's CLK buffer, seeds 4
   and 7 at tt, `method=gear reltol=1e-3 klu`). `rshunt=1e12` did not help; reltol=1e-4 passed but at about
   2.2 s of CPU a simulated ns, twice the cost. Cause: the bench's supply resistor was the kit's `rsil`
@@ -96,4 +108,27 @@ layout and the other blocks as schematics.
   kept, `tests/cases/sa_offset_undecided.sp`, ties SO to SOB so that nothing decides; its test
   (`tests/test_offset_search.py`) fails if an offset is printed.
 
-@@CPU@@
+## 6. Run time and CPU
+The table gives each bench's runs in run E, the `.ci/run` on a clean clone of 2026-12-24 started 18:48
+UTC, from the stamps of each run's files. signoff ran eight jobs at once and the command benches start
+two or four ngspice processes each, so up to 18 processes shared the 8 cores and the wall times below
+are longer than a run alone; the sum of a bench's process times overstates its CPU for the same reason.
+
+| bench | runs | wall time a run | process time, all runs |
+|---|---|---|---|
+| full_array | 1 (four decks) | 34.2 min | 136 min |
+| crit_path | 15 (two decks each) | 8.9 to 15.8 min | 418 min |
+| access | 5 | 3.3 to 3.7 min | 17 min |
+| wake | 5 | 3.2 to 3.7 min | 17 min |
+| sa_offset | 40 | 0.3 to 0.6 min | 17 min |
+| power | 1 | 5.6 min | 5.6 min |
+| pd_current | 1 | 1.8 min | 1.8 min |
+| slice.toml, every check and both faults | 1 | 0.4 min | about 1 min |
+
+The whole `.ci/run` took 43.4 min of wall time and 315 min of CPU (user time of the run), against the
+30 minute aim and the 200 CPU-minute budget for a 2-core machine. Alone at tt a `crit_path` deck of 36
+edges takes about 4 min (both decks of a run side by side: 6.2 min of wall time, 12.2 min of CPU with
+other runs sharing the machine, 16:51 UTC), so a run costs about 8.5 min of CPU against the plan's
+5 min. The cost is device evaluation: in a 120 ns cut of `crit_path` at tt, 107 of 115 s went to loading
+the matrix (about 1,800 PSP instances, 14 ms an iteration); no step cap, `trtol` or `reltol` setting
+that kept the runs correct saved more than about 20 %. Both budgets stay open in `signoff/pending`.
