@@ -67,7 +67,7 @@ The first table holds the nine findings of the first round.
      - ``crit_path`` reads each word once and runs its two patterns as two decks side by side; every
        bench's CPU time is recorded (``doc/design-notes.md``, section 5).
      - Run E's wall and CPU time, in ``doc/design-notes.md``, section 6: 43.4 minutes and 315 CPU
-       minutes, over the 30 minute aim (open, ``signoff/pending``, ``budget:ci_time``).
+       minutes (run F, 19:49 UTC: 46.5 and 338), over the 30 minute aim (open, ``signoff/pending``, ``budget:ci_time``).
    * - R6
      - The header leaks, and a short power-down bench reads before VDDP settles.
      - high

@@ -70,7 +70,7 @@ The specification's rows and the project's own rows read as follows.
 |---|---|---|---|---|---|---|---|---|
 | full_array_errors / full_array_bits, whole array | 0 / >= 512 | 0 / 512 | | | | | slice extracted | met |
 | checkerboard_errors / checkerboard_bits | 0 / >= 62 | 0 / 62 | 0 / 62 | 0 / 62 | 0 / 62 | 0 / 62 | slice extracted | met |
-| checkerboard_mismatch, 10 seeds at tt | 0 | 0 in each seed | | | | | slice extracted | see below |
+| checkerboard_mismatch, 10 seeds at tt | 0 | 0 in each seed | | | | | slice extracted | met (run F) |
 | access, CLK to Q, ns | <= 4.0 | 1.876 | 3.110 | 3.099 | 1.339 | 2.371 | slice extracted | met |
 | access_typical (stretch), ns | <= 2.5 | 1.876 | | | | | slice extracted | met |
 | bl_split, signed, mV | >= 72 | 637.4 | 597.7 | 620.5 | 630.0 | 476.7 | slice extracted | met |
@@ -85,12 +85,16 @@ The specification's rows and the project's own rows read as follows.
 | own: bl_held_min, share of VDD, % | >= 60 | 76.0 | 78.6 | 79.5 | 74.0 | 78.4 | slice extracted | met |
 | own: wake_retained_errors | 0 | 0 | 0 | 0 | 0 | 0 | slice extracted | met |
 | own: sa_offset_kat_pos / _neg, mV | 18.5..21.5 / -21.5..-18.5 | 4.59 / -35.43 | | | | | slice extracted | missed (pending) |
-| own: sa_offset_kat_span (goal), mV | 38.5..41.5 | 40.02 | | | | | slice extracted | not in run E |
+| own: sa_offset_kat_span (goal), mV | 38.5..41.5 | 40.02 | | | | | slice extracted | met (run F) |
 | model_access, seq_* | | | | | | | | not built (pending) |
 
 In run E the row `checkerboard_mismatch` read 0 errors and 62 bits in every one of its 10 seeds, but
 signoff refused it as an error: with a count alone nothing showed that mismatch acted. The command bench
-now prints `q_latest_ns`, the latest Q crossing after an edge, beside the count. The known-answer offset
+now prints `q_latest_ns`, the latest Q crossing after an edge, beside the count. Run F, the `.ci/run` on
+a clean clone started 19:49 UTC with that change, met `checkerboard_mismatch` (0 in every sample) and the
+goal `sa_offset_kat_span` (40.02 mV), repeated every other figure of this section, and ended SIGNOFF
+OPEN for `sram.toml` (every failure on the pending list) and SIGNOFF PASS for `slice.toml`; it took
+46.5 minutes of wall time and 338 minutes of CPU. The known-answer offset
 decks miss because the drawn slice has an offset of its own without mismatch, -15.4 mV at tt (the mean
 of the 40 samples is -14.9 mV); their span, 40.02 mV, is the search's known answer, now a goal.
 
