@@ -31,6 +31,22 @@ def bit_errors(waves, schedule, vdd):
     return errors, len(cells)
 
 
+def last_crossing(waves, name, level, start, stop):
+    """The last time in (start, stop] at which the vector crosses the level either way, or None.
+    A missing vector is an error, never "no crossing"."""
+    vector(waves, name)
+    last = None
+    for rising in (True, False):
+        moment = start
+        while True:
+            try:
+                moment = crossing(waves, name, level, rising, moment + 1e-15, stop)
+            except MeasureError:
+                break
+            last = max(last or moment, moment)
+    return last
+
+
 def latest_q_time(waves, schedule, vdd):
     """The latest time, after its read's CLK edge, at which any compared bit of Q crosses half the
     supply before the read's sample, in seconds: an analog figure of the run beside its error count.
@@ -40,15 +56,9 @@ def latest_q_time(waves, schedule, vdd):
         for bit in range(WORD_BITS):
             if not read["mask"] >> bit & 1:
                 continue
-            vector(waves, f"q{bit}")                # a missing Q fails here, not as "no crossing"
-            for rising in (True, False):
-                moment = read["edge_time"]
-                while True:
-                    try:
-                        moment = crossing(waves, f"q{bit}", vdd / 2, rising, moment + 1e-15, read["sample_time"])
-                    except MeasureError:
-                        break
-                    latest = max(latest or 0.0, moment - read["edge_time"])
+            moment = last_crossing(waves, f"q{bit}", vdd / 2, read["edge_time"], read["sample_time"])
+            if moment is not None:
+                latest = max(latest or 0.0, moment - read["edge_time"])
     if latest is None:
         raise MeasureError("no compared bit of Q moved in any read")
     return latest
@@ -116,15 +126,9 @@ def wake_time(waves, schedule, vdd, release_index=0):
     for bit in range(WORD_BITS):
         if not first["mask"] >> bit & 1:
             continue
-        for rising in (True, False):
-            moment = release
-            while True:
-                try:
-                    moment = crossing(waves, f"q{bit}", vdd / 2, rising, moment + 1e-15, first["sample_time"])
-                except MeasureError:
-                    break
-                if moment > first["edge_time"]:
-                    valid = max(valid or moment, moment)
+        moment = last_crossing(waves, f"q{bit}", vdd / 2, release, first["sample_time"])
+        if moment is not None and moment > first["edge_time"]:
+            valid = max(valid or moment, moment)
     if valid is None:
         raise MeasureError("no compared bit of Q moved after the first access edge, so its access time is not "
                            "seen: the first retained word must differ from what Q shows before the access")
