@@ -1,6 +1,6 @@
-# -----------------------------------------------------------------------------------------------------
+# ==================================================================================================
 # Makefile: build, test and sign-off of the macro
-# -----------------------------------------------------------------------------------------------------
+# ==================================================================================================
 # The sign-off command `signoff` is a tool of the machine; only SIGNOFF PASS is signed off.
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -10,7 +10,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: test
 
-# Generated netlists and stimulus, each from its committed generator.
+# --------------------------------------------------------------------------------------------------
+# Generated files
+# --------------------------------------------------------------------------------------------------
+# Netlists and stimulus, each from its committed generator
 generate:
 	$(PYTHON) tools/gen_array.py
 	$(PYTHON) tools/gen_top.py
@@ -21,15 +24,21 @@ check-generated:
 	$(PYTHON) tools/gen_top.py --check
 	$(PYTHON) tools/gen_stimulus.py --check
 
-# The drawn sense slice: GDS under build/layout/ (never committed), from its committed script.
+# --------------------------------------------------------------------------------------------------
+# Layout
+# --------------------------------------------------------------------------------------------------
+# The drawn sense slice: GDS under build/layout/, never committed, from its committed script
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sense_slice.py
 
-# The project's own tests: generated files up to date, and the bench measurements' unit tests.
+# --------------------------------------------------------------------------------------------------
+# Tests and sign-off
+# --------------------------------------------------------------------------------------------------
+# The project's own tests: generated files up to date, and the bench measurements' unit tests
 test: check-generated
 	$(PYTHON) tests/run.py
 
-# The main job: the whole macro writes and reads its full array (checkerboard and inverse) at typical.
+# The main job: the whole macro writes and reads its full array, checkerboard and inverse, at typical.
 sim: check-generated layout
 	signoff sim signoff/sram.toml full_array --corner tt
 
@@ -37,6 +46,9 @@ sim: check-generated layout
 signoff: check-generated layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+# --------------------------------------------------------------------------------------------------
+# Regressions and crossings
+# --------------------------------------------------------------------------------------------------
 # The two runs that once stopped with "Timestep too small" at the bench's CLK buffer, generated again
 # with their corner and seed: crit_path at tt with samples 1 to 3 (seeds 1 to 3), and access at tt
 # with the planted MPSA fault.
@@ -53,5 +65,6 @@ regressions: check-generated layout
 crossings: check-generated layout
 	$(PYTHON) tools/crossings.py
 
+# Everything built
 clean:
 	rm -rf build

@@ -1,7 +1,11 @@
-* The 256-bit SRAM macro, 32 words x 8 bits (architecture, Interface of sram256): the periphery beside the
-* whole 16 x 16 array. Included by the benches; its leaf blocks are the cells of signoff/sram.toml.
+* ==================================================================================================
+* sram256.sp: the 256-bit macro, periphery beside the whole array
+* ==================================================================================================
+* Port order: architecture, Interface of sram256. The leaf blocks are the cells of signoff/sram.toml.
+
 .include sram_periph.sp
 .include array16x16.sp
+
 .subckt sram256 CLK CE WE A4 A3 A2 A1 A0 D7 D6 D5 D4 D3 D2 D1 D0 PD WLOFF Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 VDD VSS
 XP CLK CE WE A4 A3 A2 A1 A0 D7 D6 D5 D4 D3 D2 D1 D0 PD WLOFF Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15

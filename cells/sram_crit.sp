@@ -1,7 +1,12 @@
-* The critical row and column of sram256 (architecture, Blocks: sram_crit): the whole periphery, with all
-* eight slices and output paths, beside array_crit, whose row 15 and column 15 are real cells and the rest loads.
+* ==================================================================================================
+* sram_crit.sp: the macro's critical row and column
+* ==================================================================================================
+* The whole periphery, all eight slices and outputs, beside array_crit, whose row 15 and column 15 are
+* real cells and the rest loads (architecture, Blocks).
+
 .include sram_periph.sp
 .include array_crit.sp
+
 .subckt sram_crit CLK CE WE A4 A3 A2 A1 A0 D7 D6 D5 D4 D3 D2 D1 D0 PD WLOFF Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 VDD VSS
 XP CLK CE WE A4 A3 A2 A1 A0 D7 D6 D5 D4 D3 D2 D1 D0 PD WLOFF Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15

@@ -1,16 +1,16 @@
-# =====================================================================================================
+# ==================================================================================================
 # sense_slice.py: layout of the sense slice from kit PCells
-# =====================================================================================================
-# KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sense_slice.py
-# writes build/layout/sense_slice.gds (-rd out=PATH writes elsewhere); with -rd plot=1 it also
-# generates doc/sense_slice_layout.png.
+# ==================================================================================================
+# Usage: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sense_slice.py
+# writes build/layout/sense_slice.gds; -rd out=PATH writes elsewhere, -rd plot=1 also draws
+# doc/sense_slice_layout.png.
 import os
 
 import klayout.db as db
 
-# -----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
 # Layers and rules
-# -----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
 LAYERS = {
     "Activ":     (1, 0),
     "GatPoly":   (5, 0),
@@ -39,9 +39,9 @@ FIRST_SD   = 0.45    # first source/drain-side track centre from the farthest Ac
 TAP_W      = 0.36    # tap Activ width
 TAP_H      = 0.78    # tap Activ height (two contacts)
 
-# -----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
 # Devices
-# -----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
 # name, kind, w, l, ng, strip nets (left to right), gate net. Kind "n"/"p" is a MOS, "tap" a well or
 # substrate tie, "gap" extra space of width w that also ends a well. A gate "=latch" has no contact
 # in its row: its poly runs on to the latch device facing it in the other amplifier row (the
@@ -109,17 +109,15 @@ R4 = [  # NMOS of the amplifier: tail, input pair A B B A between dummies, latch
     ("TAP_R4C",    "tap", 0,    0,    1, ["VSS"],               None),
 ]
 
-# -----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
 # Channels
-# -----------------------------------------------------------------------------------------------------
-# Each row sends its source/drain strips to one side and its gate contacts to the other, as Metal1
-# stubs into a channel, where each lands on a horizontal Metal2 track of its net; Metal3 links join
-# a net's tracks in different channels. Slots from bottom to top; a slot holds nets whose tracks do
-# not overlap. S12, G23 and M are each shared by the rows on both sides, so a net reached from both
-# sides sits between those reached from one. In S12, empty slots keep DL and DLB off each other and
-# off the bit-line tracks; in M, they keep the latch's gate contacts clear of the other stubs.
-# "VDDP~2" is a second VDDP track in S12, joined by the VDDP link: one track low for R1 and one high
-# for R2's precharge keeps the supply stubs from crossing the column-select stubs.
+# --------------------------------------------------------------------------------------------------
+# A row's source/drain stubs go to the channel on one side, its gate stubs to the other, each onto a
+# Metal2 track of its net; Metal3 links join a net's tracks across channels.
+# Slots of each channel, bottom to top; a slot holds nets whose tracks do not overlap.
+# Empty slots keep DL and DLB apart and off the bit lines (S12) and the latch's gate contacts clear
+# (M). "VDDP~2" is a second VDDP track in S12, joined by the VDDP link, so the supply stubs of R1 and
+# R2 do not cross the column-select stubs.
 CHANNELS = {
     "G1":  [["SEL1_N", "D"], ["SEL0_N"], ["DLB"], ["PRED_N"], ["DL"]],
     "S12": [["VDDP"], ["VDD", "DN"], ["DLB"], [], ["DL"], [], ["BL0"], ["BLB0"], ["BLB1"], ["BL1"], ["NA", "NB"], ["VSS", "VDDP~2"]],
@@ -128,9 +126,9 @@ CHANNELS = {
     "G4":  [["DLB", "SAE"], ["VSS"], ["DL"]],
 }
 
-# -----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
 # Build
-# -----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
 layout = db.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
@@ -287,9 +285,9 @@ def slots_from(channel, base):
     return [base + i * PITCH for i in range(len(CHANNELS[channel]))]
 
 
-# -----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
 # Vertical plan
-# -----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
 # Bottom to top: G1, R1 (gates down), S12, R2 (gates up), G23, R3 (gates down), M, R4 (gates up), G4.
 SLOTS = {"G1": slots_from("G1", 0.0)}
 y_r1_gate = SLOTS["G1"][-1] + FIRST_GATE
@@ -301,9 +299,9 @@ SLOTS["M"] = slots_from("M", y_r3_gate + row_height(R3) + FIRST_SD)
 y_r4_gate = SLOTS["M"][-1] + FIRST_SD + row_height(R4)
 SLOTS["G4"] = slots_from("G4", y_r4_gate + FIRST_GATE)
 
-# -----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
 # Placement
-# -----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
 # The data-line equaliser in R1 sets the DL and DLB links; the write driver's stack sits centred over
 # it, with the column-select NMOS on either side, and the amplifier starts just right of the DL link.
 # R4's latch NMOS sit over the latch PMOS of R3, so each cross-coupled gate is one poly line.
@@ -326,9 +324,9 @@ place_row(R3, x_transfer - offset_in(R3, "XSA.XPT"), y_r3_gate, False, "M", "G23
 place_row(R4, x_latch - offset_in(R4, "XSA.XNC"), y_r4_gate, True, "M", "G4", taps_to_gate=True,
           align={"XSA.XNC": x_latch, "XSA.XNCB": x_latch_b})
 
-# -----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
 # Latch gates
-# -----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
 # Poly from each latch PMOS to the NMOS above it; a poly tab, turned away from the drain strips,
 # carries the contact onto the track of the gate's net (SOB for XPC/XNC, SO for XPCB/XNCB).
 LATCH_TABS = {}
@@ -344,9 +342,9 @@ for pmos_name, nmos_name, net, side in (("XSA.XPC", "XSA.XNC", "SOB", -1), ("XSA
     box("Via1", tx - 0.095, yc - 0.095, tx + 0.095, yc + 0.095)
     LATCH_TABS[net] = tx
 
-# -----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
 # Links
-# -----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
 # Metal3 column of each net with tracks in more than one channel, x in um. Metal3 runs over the
 # devices; only its own tracks get a Via2. VSS runs between DL and DLB.
 def strip_x(name, k):
@@ -366,9 +364,9 @@ LINKS = {
     "SAE":    strip_x("XSA.XNT", 0) - 0.40,
 }
 
-# -----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
 # Stubs, tracks and vias
-# -----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
 def slot_of(channel, net):
     for i, nets in enumerate(CHANNELS[channel]):
         if net in nets:
@@ -434,9 +432,9 @@ for net, (lo, hi) in spans.items():
     for yc in link_slots[net]:
         box("Via2", x - 0.095, yc - 0.095, x + 0.095, yc + 0.095)
 
-# -----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
 # Clean-up and ports
-# -----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
 # The PCells carry their own pin shapes and device texts (layer 63/0 is Magic's LVS text layer), which
 # could name nets in the extraction.
 top.flatten(-1, True)
@@ -455,9 +453,9 @@ for port, channel in PORTS.items():
     top.shapes(L["M2pin"]).insert(db.DBox(x1, yc - TRACK_W / 2, x2, yc + TRACK_W / 2))
     top.shapes(L["M2pin"]).insert(db.DText(port, db.DTrans(db.DVector((x1 + x2) / 2, yc))))
 
-# -----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
 # Output
-# -----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 gds = os.path.join(root, "build", "layout", "sense_slice.gds")
 if "out" in globals() and out:  # noqa: F821 (set by klayout -rd out=PATH)

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Runs the project's own tests (unittest) and closes with the plain line 'tests: N passed, N failed'."""
+# ==================================================================================================
+# run.py: runs the project's own tests
+# ==================================================================================================
+# Closes with the plain line 'tests: N passed, N failed'; no test found is a failure.
 import sys
 import unittest
 from pathlib import Path

@@ -1,4 +1,7 @@
-"""Known-answer, ordering and bad-input tests of the bench measurements (tools/sramlib, tools/post.py)."""
+# ==================================================================================================
+# test_measure.py: known answers, orders and bad inputs of the measurements
+# ==================================================================================================
+# Covers tools/sramlib and tools/post.py.
 import json
 import os
 import sys
@@ -17,9 +20,12 @@ from waveforms import waves_from, write_wrdata  # noqa: E402
 import post  # noqa: E402
 
 VDD = 1.2
-NS = 1e-9
+NS  = 1e-9
 
 
+# --------------------------------------------------------------------------------------------------
+# Synthetic signals
+# --------------------------------------------------------------------------------------------------
 def clock(edges, stop):
     points = [(0.0, 0.0)]
     for n in edges:
@@ -42,6 +48,9 @@ def schedule_of(reads, **marks):
     return {"period": PERIOD, "launch": LAUNCH, "reads": reads, "marks": marks}
 
 
+# --------------------------------------------------------------------------------------------------
+# Waveform files
+# --------------------------------------------------------------------------------------------------
 class Wrdata(unittest.TestCase):
     def write(self, text):
         handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
@@ -93,6 +102,9 @@ class Crossings(unittest.TestCase):
             value_at(self.waves, "nothing", 1 * NS)
 
 
+# --------------------------------------------------------------------------------------------------
+# Measurements
+# --------------------------------------------------------------------------------------------------
 class Access(unittest.TestCase):
     def make(self, delays, rising):
         edges = [1, 2]
@@ -275,6 +287,9 @@ class Current(unittest.TestCase):
             measure.mean_current(waves, "i(vmeas)", 0.0, 10 * NS)
 
 
+# --------------------------------------------------------------------------------------------------
+# Post script
+# --------------------------------------------------------------------------------------------------
 class Post(unittest.TestCase):
     def test_missing_waveforms_fail(self):
         os.environ["SIGNOFF_VDD"] = "1.2"
@@ -306,6 +321,9 @@ class Post(unittest.TestCase):
         self.assertEqual(found, {"bit_errors": 0, "bits_read": 31})
 
 
+# --------------------------------------------------------------------------------------------------
+# Stimulus
+# --------------------------------------------------------------------------------------------------
 class Stimulus(unittest.TestCase):
     def test_sleep_order_and_first_access(self):
         sequence = Sequence()
@@ -338,6 +356,9 @@ if __name__ == "__main__":
     unittest.main()
 
 
+# --------------------------------------------------------------------------------------------------
+# Decks
+# --------------------------------------------------------------------------------------------------
 class Decks(unittest.TestCase):
     """Each bench deck's transient reaches the end of its generated stimulus."""
 

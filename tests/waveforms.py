@@ -1,4 +1,6 @@
-"""Synthetic waveforms for the tests of the bench measurements (known answers)."""
+# ==================================================================================================
+# waveforms.py: synthetic waveforms with known answers, for the tests
+# ==================================================================================================
 
 
 def ramp(t0, t1, v0, v1):

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-# ------------------------------------------------------------------------------------------------
-# gen_stimulus.py: writes the generated stimulus of the macro benches
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
+# gen_stimulus.py: writes the stimulus of the macro benches
+# ==================================================================================================
 # Usage: python3 tools/gen_stimulus.py [--check]; writes benches/stim/NAME.inc and NAME.json.
 import io
 import json
@@ -13,11 +13,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from sramlib.schedule import Sequence, checkerboard, initial_conditions, word_of, write_files  # noqa: E402
 
 STIM = Path(__file__).resolve().parent.parent / "benches" / "stim"
+
+# --------------------------------------------------------------------------------------------------
+# The critical row and column
+# --------------------------------------------------------------------------------------------------
 CRIT_ROW, CRIT_COLUMN = 15, 15
-# The critical row and column: row 15 holds words 30 (A0=0) and 31 (A0=1), all bits real; column 15 is
-# bit 7 of the odd words 1, 3, ..., 31.
-CRIT_ROW_WORDS = [2 * CRIT_ROW, 2 * CRIT_ROW + 1]
-CRIT_COLUMN_WORDS = [2 * row + 1 for row in range(16)]
+CRIT_ROW_WORDS    = [2 * CRIT_ROW, 2 * CRIT_ROW + 1]      # words 30 (A0=0) and 31 (A0=1), all bits real
+CRIT_COLUMN_WORDS = [2 * row + 1 for row in range(16)]    # bit 7 of the odd words 1, 3, ..., 31
 
 
 def crit_cells():
@@ -39,12 +41,12 @@ def inverse(pattern):
     return lambda row, column: 1 - pattern(row, column)
 
 
+# --------------------------------------------------------------------------------------------------
+# Benches
+# --------------------------------------------------------------------------------------------------
 def crit_path():
-    """Checkerboard and inverse over the critical row and column, one deck each (run side by side): 17 words
-    (30, and the odd words whose bit 7 is column 15), each written and read once. Along the odd words the
-    data toggles every cycle (the checkerboard alternates by row); A0 toggles between word 30 and its
-    neighbours. Each deck starts from the other pattern, so every cell is written to its opposite value.
-    full_array reads every word twice at typical; the access bench toggles A0 every cycle at every corner."""
+    """Checkerboard and inverse over the critical row and column, one deck each: 17 words, each written
+    and read once. Each deck starts from the other pattern, so every cell is written to its opposite value."""
     words = CRIT_ROW_WORDS[:1] + CRIT_COLUMN_WORDS
     for part, (name, pattern) in enumerate((("checkerboard", checkerboard), ("inverse", inverse(checkerboard)))):
         sequence = Sequence()
@@ -53,13 +55,12 @@ def crit_path():
             sequence.write(address, word_of(pattern, address))
         for address in words:
             sequence.read(address, word_of(pattern, address), crit_mask(address), name)
-        write_files(sequence, STIM / f"crit_path_{part}", f"crit_path part {part}: sram_crit, {name}",
+        write_files(sequence, STIM / f"crit_path_{part}", f"crit_path_{part}.inc: crit_path stimulus, sram_crit, {name}",
                     crit_ic(inverse(pattern)))
 
 
 def access():
-    """Reads of a 1 and a 0 from the farthest cell (row 15, column 15: word 31, bit 7) right after a write
-    of the opposite data in its slice (word 30, column 14), and a read right after A0 toggles."""
+    """Reads of the farthest cell (word 31, bit 7), each after a write of the opposite data in its slice."""
     sequence = Sequence()
     sequence.idle(2)
     measured = []
@@ -81,14 +82,13 @@ def access():
     measured.append(len(sequence.reads) - 1)
     sequence.marks["measured_reads"] = measured
     pattern = lambda row, column: 1 if row == CRIT_ROW and column % 2 else 0  # noqa: E731  word 31 = 0xFF, 30 = 0x00
-    write_files(sequence, STIM / "access", "access: sram_crit, farthest cell", crit_ic(pattern))
+    write_files(sequence, STIM / "access", "access.inc: access stimulus, sram_crit, farthest cell", crit_ic(pattern))
 
 
 def wake():
-    """From a collapsed VDDP with retained data: the inputs present a write of inverted data to a critical word
-    while the macro sleeps; the release comes just after an edge, the first read is taken at the next edge,
-    and every retained word of the critical row and column is read back. The retained pattern gives mixed
-    words (0x55 on row 15), so the first read moves Q whatever state the output latches power up in."""
+    """Wake from a collapsed VDDP, with a write of inverted data presented while the macro sleeps. The
+    retained pattern gives mixed words (0x55 on row 15), so the first read moves Q whatever state the
+    output latches power up in."""
     def retained(row, column):
         return (row + column // 2) % 2
     sequence = Sequence(asleep=True)
@@ -99,9 +99,9 @@ def wake():
         sequence.read(address, word_of(retained, address), crit_mask(address), "retained")
     # The collapsed rail is set, not solved for: with the header off, VDDP hangs on leakage alone and the
     # operating point failed over to ngspice's transient fallback. Every node on VDDP follows it to 0 V.
-    collapsed = ["* Defined start: VDDP collapsed to 0 V (header off); the array's cells hold the retained pattern.",
+    collapsed = ["\n* Initial state: VDDP collapsed to 0 V, the retained pattern in the cells",
                  ".ic v(xdut.xp.vddp)=0"]
-    write_files(sequence, STIM / "wake", "wake: sram_crit from a collapsed VDDP", collapsed + crit_ic(retained))
+    write_files(sequence, STIM / "wake", "wake.inc: wake stimulus, sram_crit from a collapsed VDDP", collapsed + crit_ic(retained))
 
 
 def power():
@@ -112,7 +112,7 @@ def power():
         address = cycle % 2
         sequence.read(address, word_of(checkerboard, address), 0xFF, "power")
     sequence.marks["window"] = [Sequence.edge_time(5), Sequence.edge_time(15)]   # ten whole cycles
-    write_files(sequence, STIM / "power", "power: sram256, a read every cycle",
+    write_files(sequence, STIM / "power", "power.inc: power stimulus, sram256, a read every cycle",
                 initial_conditions(checkerboard))
 
 
@@ -121,13 +121,13 @@ def pd_current():
     sequence = Sequence(asleep=True)
     sequence.ops += [{"ce": 0, "we": 0, "address": 0, "data": 0}] * 20
     sequence.marks["window"] = [Sequence.edge_time(10), Sequence.edge_time(20)]   # ten whole cycles
-    write_files(sequence, STIM / "pd_current", "pd_current: sram256 asleep, CLK running",
+    write_files(sequence, STIM / "pd_current", "pd_current.inc: pd_current stimulus, sram256 asleep, CLK running",
                 initial_conditions(checkerboard))
 
 
 def full_array(part, parts=4):
-    """Part of the whole-array run: rows 4*part .. 4*part+3 (eight words). Checkerboard written, power-down
-    and wake, every word read twice; then the inverse likewise. The other cells start at the inverse."""
+    """Rows 4*part .. 4*part+3 of the whole-array run, checkerboard then inverse, each read twice after a
+    power-down. The other cells start at the inverse."""
     sequence = Sequence()
     sequence.idle(2)
     rows = range(16 // parts * part, 16 // parts * (part + 1))
@@ -138,10 +138,13 @@ def full_array(part, parts=4):
         sequence.sleep(1)
         for address in words + words[::-1]:
             sequence.read(address, word_of(pattern, address), 0xFF, name)
-    write_files(sequence, STIM / f"full_array_{part}", f"full_array part {part}: sram256 rows {rows[0]}-{rows[-1]}",
+    write_files(sequence, STIM / f"full_array_{part}", f"full_array_{part}.inc: full_array stimulus, sram256 rows {rows[0]}-{rows[-1]}",
                 initial_conditions(inverse(checkerboard)))
 
 
+# --------------------------------------------------------------------------------------------------
+# Entry point
+# --------------------------------------------------------------------------------------------------
 def generate():
     crit_path()
     access()

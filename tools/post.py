@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
 # post.py: post script of the macro benches
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
 # Usage: python3 tools/post.py BENCH [FOLDER]   (FOLDER defaults to $SIGNOFF_DIR)
 # Missing or garbled waveforms or schedules fail the run.
 import json
@@ -17,6 +17,9 @@ from sramlib.waves import MeasureError, average, crossing, read_wrdata, value_at
 ROOT = Path(__file__).resolve().parent.parent
 
 
+# --------------------------------------------------------------------------------------------------
+# Inputs
+# --------------------------------------------------------------------------------------------------
 def load(stem, folder):
     try:
         schedule = json.loads((ROOT / "benches" / "stim" / f"{stem}.json").read_text())
@@ -32,6 +35,9 @@ def supply():
         raise MeasureError("SIGNOFF_VDD is not set to a number") from None
 
 
+# --------------------------------------------------------------------------------------------------
+# Figures
+# --------------------------------------------------------------------------------------------------
 def checkerboard_figures(folder, vdd, stem):
     waves, schedule = load(stem, folder)
     found = dict(zip(("bit_errors", "bits_read"), measure.bit_errors(waves, schedule, vdd)))
@@ -44,7 +50,7 @@ def access_figures(folder, vdd):
     reads = [schedule["reads"][index] for index in schedule["marks"]["measured_reads"]]
     worst = max(measure.access_time(waves, read, bit, vdd, schedule) for read in reads for bit in range(8))
     splits = [measure.signed_split(waves, read, "xdut.bl15", "xdut.blb15", "xdut.xp.sae", vdd, schedule) for read in reads]
-    early = 30e-12   # just before SAE: the transfer devices are still on
+    early = 30e-12   # before SAE, while the transfer devices are still on
     so = [measure.signed_split(waves, read, "xdut.xp.so7", "xdut.xp.sob7", "xdut.xp.sae", vdd, schedule, early) for read in reads]
     dl = [measure.signed_split(waves, read, "xdut.xp.xs7.dl", "xdut.xp.xs7.dlb", "xdut.xp.sae", vdd, schedule, early) for read in reads]
     held = min(measure.held_bit_line_low(waves, read, vdd, schedule) for read in reads)
@@ -88,6 +94,9 @@ def pd_current_figures(folder, vdd):
             "vddp_drift_mv": drift * 1e3, "i_start_ua": value_at(waves, "i(vmeas)", 0.0) * 1e6}
 
 
+# --------------------------------------------------------------------------------------------------
+# Entry point
+# --------------------------------------------------------------------------------------------------
 def figures(bench, folder):
     vdd = supply()
     if re.fullmatch(r"(crit_path|full_array)_\d", bench):

@@ -1,14 +1,8 @@
 #!/usr/bin/env python3
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
 # split_bench.py: command bench running one deck's parts side by side
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
 # Usage: python3 tools/split_bench.py BENCH TEMPLATE PARTS   (run by signoff, from the project's root)
-# Part k is TEMPLATE with its stimulus stim/BENCH_0.inc replaced by stim/BENCH_k.inc. The parts'
-# bit errors and distinct bits read are summed, and the latest Q crossing after an edge is printed
-# beside them as the analog figure that shows mismatch acting; any failed part fails the bench.
-# A part that ngspice stops with "Timestep too small" runs once more with its largest step cut from
-# 100 ps to 50 ps, and is counted in retried_parts: the stop is a Newton failure of the kit's MOS model that
-# moves with the step sequence (doc/design-notes.md, section 5). A second stop fails the part.
 import os
 import re
 import subprocess
@@ -21,7 +15,7 @@ from sramlib.waves import MeasureError  # noqa: E402
 
 ROOT  = Path(__file__).resolve().parent.parent
 ERROR = re.compile(r"(?im)^(error|.*timestep too small|.*simulation\(s\) aborted)")
-STOP  = re.compile(r"(?im)timestep too small")
+STOP  = re.compile(r"(?im)timestep too small")   # retried once, see main()
 
 
 # ------------------------------------------------------------------------------------------------
@@ -43,13 +37,14 @@ def capped(text):
 
 
 def deck(bench, template, part):
+    # part k: the template with stim/BENCH_k.inc in place of stim/BENCH_0.inc
     text = (ROOT / template).read_text()
     first = f"stim/{bench}_0.inc"
     if first not in text:
         raise MeasureError(f"{template} does not include {first}")
     text = text.replace(first, f"stim/{bench}_{part}.inc")
 
-    # absolute includes: the deck runs in its own folder
+    # absolute includes, since the deck runs in its own folder
     folder = (ROOT / template).parent
     text = re.sub(r"(?m)^\.include (\S+)", lambda m: f".include {(folder / m[1]).resolve()}", text)
 
@@ -86,7 +81,10 @@ def main(argv):
         (place / "run.sp").write_text(text)
         runs.append((part, place, start(place)))
 
-    # collect and sum; a part that stopped runs once more with a smaller step
+    # collect and sum
+    # A "Timestep too small" stop is a Newton failure of the kit's MOS model that moves with the step
+    # sequence (doc/design-notes.md, section 5): the part runs once more with its largest step cut from
+    # 100 ps to 50 ps and counts in retried_parts; a second stop fails it, as does any failed part.
     errors = bits = retried = 0
     latest = 0.0
     failed = []
@@ -116,7 +114,7 @@ def main(argv):
     print(f"bit_errors = {errors}")
     print(f"bits_read = {bits}")
     print(f"retried_parts = {retried}")
-    print(f"q_latest_ns = {latest:.6g}")
+    print(f"q_latest_ns = {latest:.6g}")     # the latest Q crossing after an edge: mismatch acting
 
 
 if __name__ == "__main__":

@@ -1,33 +1,39 @@
-* bitcell_write: writability of the 6T bit cell (schematic)
-* The cell stores 1 (Q high). BL is pulled to 0 by a 1 um / 0.13 um NMOS driver (the write path's
-* pull-down) whose gate comes from a kit buffer; BLB is held at {vdd} (precharged side). BL carries
-* 8 fF of wire (16 cells x 0.5 fF of Metal2). WL is pulsed for 0.8 ns from a kit buffer on VDDP = {vdd} - 60 mV
-* (the WL drivers' rail at its lowest: the weaker write): the cell must flip.
-* Prints t_write_ns (WL rise at half VDDP to Q falling through half VDD) and, by bisection of the WL pulse width in
-* the control loop, wl_min_ns: the shortest WL pulse that still writes (bisected at the buffer input, 100 ps
-* edges; printed as its width at half supply on the cell's WL). When even the shortest pulse writes, the
-* figure is the narrowest pulse the buffer makes from 100 ps edges (about 0.1 ns): the write is faster still.
-* Junction areas: the kit's sg13_lv subcircuit fills as/ad/ps/pd from w (as=0).
+* ==================================================================================================
+* bitcell_write.sp: writability of the bit cell
+* ==================================================================================================
+* Junction areas: the kit subcircuit's, from w (as=0).
 
+* --------------------------------------------------------------------------------------------------
+* Supplies
+* --------------------------------------------------------------------------------------------------
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 
+* --------------------------------------------------------------------------------------------------
+* Write
+* --------------------------------------------------------------------------------------------------
+* The cell stores 1; BL is pulled to 0 by a driver NMOS, BLB held at VDD, and WL pulsed for 0.8 ns from
+* a kit buffer on VDDP at its lowest, 60 mV under VDD: the weaker write.
 VBLB BLB 0 {vdd}
 VDRI DRI 0 PWL(0 0 0.3n 0 0.4n {vdd})
 XBD DRG DRI VDD VSS sg13g2_buf_2
-XMD BL DRG VSS VSS sg13_lv_nmos w=1u l=0.13u    ; write driver pull-down, 1 um
-XCBL BL VSS cparasitic c=8f                     ; BL wire, 16 cells x 0.5 fF
-VWLI WLI 0 PULSE(0 {vdd-0.06} 1n 100p 100p 0.8n 20n)
-VDDP VDDP 0 {vdd-0.06}                          ; periphery rail, its lowest (60 mV under VDD)
+XMD BL  DRG VSS VSS sg13_lv_nmos w=1u l=0.13u  ; write driver pull-down, 1 um
+XCBL BL VSS cparasitic c=8f                    ; BL wire, 16 cells x 0.5 fF
+VWLI WLI  0 PULSE(0 {vdd-0.06} 1n 100p 100p 0.8n 20n)
+VDDP VDDP 0 {vdd-0.06}  ; periphery rail, its lowest (60 mV under VDD)
 XBW WL WLI VDDP VSS sg13g2_buf_8
 X1 BL BLB WL VDD VSS bitcell
 
+* --------------------------------------------------------------------------------------------------
+* Run
+* --------------------------------------------------------------------------------------------------
 .ic v(x1.q)={vdd} v(x1.qb)=0 v(BL)={vdd}   ; applied in the operating point (no uic)
 .save v(WL) v(BL) v(x1.q) v(x1.qb) v(VDDP) v(VDD)
 
 .control
 set num_threads=1
 tran 10p 4n
+* t_write_ns: WL rise at half VDDP to Q falling through half VDD
 meas tran vd FIND v(VDDP) AT=0.5n
 let half = vd/2
 set vdv = $&vd
@@ -41,8 +47,8 @@ meas tran q FIND v(x1.q) AT=3.9n
 meas tran qb FIND v(x1.qb) AT=3.9n
 let written = (qb - q) gt 0
 echo "written_0p8 = $&written"
-* bisection of the pulse width (buffer input), 0 to 0.8 ns; the bounds live in variables
-* because every tran makes a new current plot
+* Bisection of the pulse width, 0 to 0.8 ns at the buffer input
+* The bounds live in variables because every tran makes a new current plot.
 set lov = 0
 set hiv = 0.8e-9
 set k = 0
@@ -59,7 +65,9 @@ repeat 7
     set lov = $pwv
   end
 end
-* rerun the shortest pulse that wrote and measure its width at the cell's WL, at half supply
+* Shortest writing pulse, its width at the cell's WL at half supply
+* When even the shortest pulse writes, the figure is the narrowest pulse the buffer makes from 100 ps
+* edges (about 0.1 ns): the write is faster still.
 alter @vwli[pulse] = [ 0 $vdv 1n 100p 100p $hiv 20n ]
 tran 10p 4n
 meas tran wlw TRIG v(WL) VAL=$halfv RISE=1 TD=0.8n TARG v(WL) VAL=$halfv FALL=1 TD=0.8n

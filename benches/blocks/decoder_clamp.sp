@@ -1,61 +1,67 @@
-* decoder_clamp: the per-WL clamps of the row decoder in power-down and wake (schematic)
-* Kit buffers feed A4..A1 = 1111 (row 15) and WLEN (on VDDP) and WLOFF (on VDD) from PWL sources with
-* 100 ps edges; the 16x16 array is the load, its bit lines held at {vdd}.
-* Phase 1, wake: VDDP ramps from 0 to {vdd}-60 mV between 0.5 and 2.5 ns with WLOFF=1 and WLEN=0 (the
-*   periphery comes up in precharge); wl_wake_max_mv is the highest any WL reaches (0 to 3.5 ns).
-* Phase 2, normal: WLOFF falls at 4 ns; WLEN rises at 5 ns, WL15 rises.
-* Phase 3, power-down entered in the wrong order (a sequencer slip): at 7 ns, with WL15 still high and
-*   WLEN still high, WLOFF rises and VDDP collapses to 0 V in 0.3 ns. t_clamp_ns is WLOFF's rise (50 %)
-*   to WL15 below 10 % of VDD: the clamp (with the driver's PMOS, which follows VDDP down to |Vtp|)
-*   must empty the WL within 1 ns. wl_pd_mv is the highest WL level over the last 2 ns of power-down.
+* ==================================================================================================
+* decoder_clamp.sp: word-line clamps in power-down and wake
+* ==================================================================================================
 
+* --------------------------------------------------------------------------------------------------
+* Cells and supplies
+* --------------------------------------------------------------------------------------------------
 .include $ROOT/cells/array16x16.sp
 
 VDD VDD 0 {vdd}
+* VDDP: wake ramp 0.5-2.5 ns to 60 mV under VDD, collapse to 0 V at 7.0-7.3 ns
 VDDP VDDP 0 PWL(0 0 0.5n 0 2.5n {vdd-0.06} 7.0n {vdd-0.06} 7.3n 0)
 VSS VSS 0 0
 
-VA ASRC 0 {vdd}
-VEN ENS 0 PWL(0 0 4.9n 0 5.0n {vdd})
+* --------------------------------------------------------------------------------------------------
+* Stimulus
+* --------------------------------------------------------------------------------------------------
+* Kit buffers, from PWL sources with 100 ps edges: A4..A1 = 1111 (row 15) and WLEN on VDDP, WLOFF on VDD.
+* Wake with WLOFF=1 and WLEN=0; WLOFF falls at 4 ns, WLEN rises at 5 ns. Power-down in the wrong order, a
+* sequencer slip: at 7 ns WLOFF rises with WL15 and WLEN still high, and VDDP collapses.
+VA   ASRC 0 {vdd}
+VEN  ENS  0 PWL(0 0 4.9n 0 5.0n {vdd})
 VOFF OFFS 0 PWL(0 {vdd} 3.9n {vdd} 4.0n 0 6.9n 0 7.0n {vdd})
-XBA4 A4R ASRC VDDP VSS sg13g2_buf_2
-XBA3 A3R ASRC VDDP VSS sg13g2_buf_2
-XBA2 A2R ASRC VDDP VSS sg13g2_buf_2
-XBA1 A1R ASRC VDDP VSS sg13g2_buf_2
-XBEN WLEN ENS VDDP VSS sg13g2_buf_4
-XBOFF WLOFF OFFS VDD VSS sg13g2_buf_2
+XBA4  A4R   ASRC VDDP VSS sg13g2_buf_2
+XBA3  A3R   ASRC VDDP VSS sg13g2_buf_2
+XBA2  A2R   ASRC VDDP VSS sg13g2_buf_2
+XBA1  A1R   ASRC VDDP VSS sg13g2_buf_2
+XBEN  WLEN  ENS  VDDP VSS sg13g2_buf_4
+XBOFF WLOFF OFFS VDD  VSS sg13g2_buf_2
 
+* --------------------------------------------------------------------------------------------------
+* Decoder and array
+* --------------------------------------------------------------------------------------------------
 XDEC A4R A3R A2R A1R WLEN WLOFF WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VDD VSS decoder
 XARR BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS array16x16
-* bit lines held at the supply as if precharged (the precharge is the sense slice's)
-VBL0 BL0 0 {vdd}
-VBL1 BL1 0 {vdd}
-VBL2 BL2 0 {vdd}
-VBL3 BL3 0 {vdd}
-VBL4 BL4 0 {vdd}
-VBL5 BL5 0 {vdd}
-VBL6 BL6 0 {vdd}
-VBL7 BL7 0 {vdd}
-VBL8 BL8 0 {vdd}
-VBL9 BL9 0 {vdd}
-VBL10 BL10 0 {vdd}
-VBL11 BL11 0 {vdd}
-VBL12 BL12 0 {vdd}
-VBL13 BL13 0 {vdd}
-VBL14 BL14 0 {vdd}
-VBL15 BL15 0 {vdd}
-VBLB0 BLB0 0 {vdd}
-VBLB1 BLB1 0 {vdd}
-VBLB2 BLB2 0 {vdd}
-VBLB3 BLB3 0 {vdd}
-VBLB4 BLB4 0 {vdd}
-VBLB5 BLB5 0 {vdd}
-VBLB6 BLB6 0 {vdd}
-VBLB7 BLB7 0 {vdd}
-VBLB8 BLB8 0 {vdd}
-VBLB9 BLB9 0 {vdd}
+* Bit lines held at the supply, as if precharged (the precharge is the sense slice's)
+VBL0   BL0   0 {vdd}
+VBL1   BL1   0 {vdd}
+VBL2   BL2   0 {vdd}
+VBL3   BL3   0 {vdd}
+VBL4   BL4   0 {vdd}
+VBL5   BL5   0 {vdd}
+VBL6   BL6   0 {vdd}
+VBL7   BL7   0 {vdd}
+VBL8   BL8   0 {vdd}
+VBL9   BL9   0 {vdd}
+VBL10  BL10  0 {vdd}
+VBL11  BL11  0 {vdd}
+VBL12  BL12  0 {vdd}
+VBL13  BL13  0 {vdd}
+VBL14  BL14  0 {vdd}
+VBL15  BL15  0 {vdd}
+VBLB0  BLB0  0 {vdd}
+VBLB1  BLB1  0 {vdd}
+VBLB2  BLB2  0 {vdd}
+VBLB3  BLB3  0 {vdd}
+VBLB4  BLB4  0 {vdd}
+VBLB5  BLB5  0 {vdd}
+VBLB6  BLB6  0 {vdd}
+VBLB7  BLB7  0 {vdd}
+VBLB8  BLB8  0 {vdd}
+VBLB9  BLB9  0 {vdd}
 VBLB10 BLB10 0 {vdd}
 VBLB11 BLB11 0 {vdd}
 VBLB12 BLB12 0 {vdd}
@@ -63,8 +69,11 @@ VBLB13 BLB13 0 {vdd}
 VBLB14 BLB14 0 {vdd}
 VBLB15 BLB15 0 {vdd}
 
-* Initial state of the 256 cells: checkerboard (cell r,c stores (r+c) mod 2), set in the operating
-* point; without it the cells sit at their metastable point, draw crowbar current and crawl at ss_cold.
+* --------------------------------------------------------------------------------------------------
+* Initial state
+* --------------------------------------------------------------------------------------------------
+* Checkerboard, cell r,c stores (r+c) mod 2, set in the operating point: without it the cells sit at
+* their metastable point, draw crowbar current and crawl at ss_cold.
 .ic v(xarr.xr0c0.q)=0 v(xarr.xr0c0.qb)={vdd}
 + v(xarr.xr0c1.q)={vdd} v(xarr.xr0c1.qb)=0
 + v(xarr.xr0c2.q)=0 v(xarr.xr0c2.qb)={vdd}
@@ -322,6 +331,9 @@ VBLB15 BLB15 0 {vdd}
 + v(xarr.xr15c14.q)={vdd} v(xarr.xr15c14.qb)=0
 + v(xarr.xr15c15.q)=0 v(xarr.xr15c15.qb)={vdd}
 
+* --------------------------------------------------------------------------------------------------
+* Run
+* --------------------------------------------------------------------------------------------------
 .save v(WLOFF) v(VDD) v(WL0) v(WL1) v(WL2) v(WL3) v(WL4) v(WL5) v(WL6) v(WL7) v(WL8) v(WL9)
 + v(WL10) v(WL11) v(WL12) v(WL13) v(WL14) v(WL15)
 
@@ -333,6 +345,7 @@ let half = vd/2
 set halfv = $&half
 let lo10 = 0.1*vd
 set lo10v = $&lo10
+* wl_wake_max_mv: the highest any WL reaches in the wake, 0 to 3.5 ns
 meas tran w0 MAX v(WL0) FROM=0 TO=3.5n
 meas tran w1 MAX v(WL1) FROM=0 TO=3.5n
 meas tran w2 MAX v(WL2) FROM=0 TO=3.5n
@@ -397,11 +410,13 @@ if w15 gt wk
 end
 let wl_wake_max_mv = wk*1000
 echo "wl_wake_max_mv = $&wl_wake_max_mv"
+* t_clamp_ns: WLOFF rise at 50 % to WL15 under 10 % of VDD; the clamp must empty the WL within 1 ns
 meas tran wlhi FIND v(WL15) AT=6.9n
 echo "wl15_on_v = $&wlhi"
 meas tran tcl TRIG v(WLOFF) VAL=$halfv RISE=1 TD=6.5n TARG v(WL15) VAL=$lo10v FALL=1 TD=6.5n
 let t_clamp_ns = tcl*1e9
 echo "t_clamp_ns = $&t_clamp_ns"
+* wl_pd_mv: the highest WL level over the last 2 ns of power-down
 meas tran p0 MAX v(WL0) FROM=10n TO=12n
 meas tran p1 MAX v(WL1) FROM=10n TO=12n
 meas tran p2 MAX v(WL2) FROM=10n TO=12n

@@ -1,66 +1,70 @@
-* decoder_delay: row decoder driving the 16x16 array (schematic)
-* Addresses and WLEN come from kit buffers on VDDP (as from the input flops and the control), fed by
-* PWL sources with 100 ps edges; WLOFF low from a kit buffer on VDD. VDDP = {vdd} - 60 mV, the lowest
-* the header may leave it (contract), so the delays are the slow side at every corner.
-* Sequence: A4..A1 = 1111 (row 15, the far end of the WL-driver column) settle at 0.5 ns, WLEN high
-* 1.5 ns .. 3.0 ns; A = 0000 (row 0) at 4.0 ns, WLEN high 5.5 ns .. 7.0 ns. Addresses change only
-* while WLEN is low, as the control guarantees.
-* Figures: t_wl15_ns, t_wl0_ns: WLEN rise (at the decoder pin, 50 %) to WL rise (50 % of VDDP);
-* t_wl15_fall_ns: WLEN fall to WL15 fall (50 %); t_wl15_rise_ns: WL15 10-90 % rise;
-* wl_other_max_mv: the highest any non-addressed WL reaches in the whole run (only the addressed WL rises);
-* t_pre_ns: address pin to predecode line (50 %), the worse of a true and a complement path;
-* wl_sel_min_v: the lower of the two addressed WLs' levels at mid-pulse.
+* ==================================================================================================
+* decoder_delay.sp: row decoder delays into the 16x16 array
+* ==================================================================================================
 
+* --------------------------------------------------------------------------------------------------
+* Cells and supplies
+* --------------------------------------------------------------------------------------------------
 .include $ROOT/cells/array16x16.sp
 
 VDD VDD 0 {vdd}
+* VDDP at the lowest the header may leave it, 60 mV under VDD: the slow side at every corner
 VDDP VDDP 0 {vdd-0.06}
 VSS VSS 0 0
 
+* --------------------------------------------------------------------------------------------------
+* Stimulus
+* --------------------------------------------------------------------------------------------------
+* Kit buffers from PWL sources with 100 ps edges: addresses and WLEN on VDDP, as from the flops and
+* the control; WLOFF low on VDD. Row 15 (A4..A1 = 1111, the far end of the driver column) at 0.5 ns,
+* WLEN high 1.5-3.0 ns; row 0 at 4.0 ns, WLEN high 5.5-7.0 ns. Addresses change only while WLEN is low.
 VA4 A4S 0 PWL(0 0 0.4n 0 0.5n {vdd} 3.9n {vdd} 4.0n 0)
 VA3 A3S 0 PWL(0 0 0.4n 0 0.5n {vdd} 3.9n {vdd} 4.0n 0)
 VA2 A2S 0 PWL(0 0 0.4n 0 0.5n {vdd} 3.9n {vdd} 4.0n 0)
 VA1 A1S 0 PWL(0 0 0.4n 0 0.5n {vdd} 3.9n {vdd} 4.0n 0)
 VEN ENS 0 PWL(0 0 1.4n 0 1.5n {vdd} 2.9n {vdd} 3.0n 0 5.4n 0 5.5n {vdd} 6.9n {vdd} 7.0n 0)
 VOFF OFFS 0 0
-XBA4 A4R A4S VDDP VSS sg13g2_buf_2
-XBA3 A3R A3S VDDP VSS sg13g2_buf_2
-XBA2 A2R A2S VDDP VSS sg13g2_buf_2
-XBA1 A1R A1S VDDP VSS sg13g2_buf_2
-XBEN WLEN ENS VDDP VSS sg13g2_buf_4
-XBOFF WLOFF OFFS VDD VSS sg13g2_buf_2
+XBA4  A4R   A4S  VDDP VSS sg13g2_buf_2
+XBA3  A3R   A3S  VDDP VSS sg13g2_buf_2
+XBA2  A2R   A2S  VDDP VSS sg13g2_buf_2
+XBA1  A1R   A1S  VDDP VSS sg13g2_buf_2
+XBEN  WLEN  ENS  VDDP VSS sg13g2_buf_4
+XBOFF WLOFF OFFS VDD  VSS sg13g2_buf_2
 
+* --------------------------------------------------------------------------------------------------
+* Decoder and array
+* --------------------------------------------------------------------------------------------------
 XDEC A4R A3R A2R A1R WLEN WLOFF WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VDD VSS decoder
 XARR BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS array16x16
-* bit lines held at the supply as if precharged (the precharge is the sense slice's)
-VBL0 BL0 0 {vdd}
-VBL1 BL1 0 {vdd}
-VBL2 BL2 0 {vdd}
-VBL3 BL3 0 {vdd}
-VBL4 BL4 0 {vdd}
-VBL5 BL5 0 {vdd}
-VBL6 BL6 0 {vdd}
-VBL7 BL7 0 {vdd}
-VBL8 BL8 0 {vdd}
-VBL9 BL9 0 {vdd}
-VBL10 BL10 0 {vdd}
-VBL11 BL11 0 {vdd}
-VBL12 BL12 0 {vdd}
-VBL13 BL13 0 {vdd}
-VBL14 BL14 0 {vdd}
-VBL15 BL15 0 {vdd}
-VBLB0 BLB0 0 {vdd}
-VBLB1 BLB1 0 {vdd}
-VBLB2 BLB2 0 {vdd}
-VBLB3 BLB3 0 {vdd}
-VBLB4 BLB4 0 {vdd}
-VBLB5 BLB5 0 {vdd}
-VBLB6 BLB6 0 {vdd}
-VBLB7 BLB7 0 {vdd}
-VBLB8 BLB8 0 {vdd}
-VBLB9 BLB9 0 {vdd}
+* Bit lines held at the supply, as if precharged (the precharge is the sense slice's)
+VBL0   BL0   0 {vdd}
+VBL1   BL1   0 {vdd}
+VBL2   BL2   0 {vdd}
+VBL3   BL3   0 {vdd}
+VBL4   BL4   0 {vdd}
+VBL5   BL5   0 {vdd}
+VBL6   BL6   0 {vdd}
+VBL7   BL7   0 {vdd}
+VBL8   BL8   0 {vdd}
+VBL9   BL9   0 {vdd}
+VBL10  BL10  0 {vdd}
+VBL11  BL11  0 {vdd}
+VBL12  BL12  0 {vdd}
+VBL13  BL13  0 {vdd}
+VBL14  BL14  0 {vdd}
+VBL15  BL15  0 {vdd}
+VBLB0  BLB0  0 {vdd}
+VBLB1  BLB1  0 {vdd}
+VBLB2  BLB2  0 {vdd}
+VBLB3  BLB3  0 {vdd}
+VBLB4  BLB4  0 {vdd}
+VBLB5  BLB5  0 {vdd}
+VBLB6  BLB6  0 {vdd}
+VBLB7  BLB7  0 {vdd}
+VBLB8  BLB8  0 {vdd}
+VBLB9  BLB9  0 {vdd}
 VBLB10 BLB10 0 {vdd}
 VBLB11 BLB11 0 {vdd}
 VBLB12 BLB12 0 {vdd}
@@ -68,8 +72,11 @@ VBLB13 BLB13 0 {vdd}
 VBLB14 BLB14 0 {vdd}
 VBLB15 BLB15 0 {vdd}
 
-* Initial state of the 256 cells: checkerboard (cell r,c stores (r+c) mod 2), set in the operating
-* point; without it the cells sit at their metastable point, draw crowbar current and crawl at ss_cold.
+* --------------------------------------------------------------------------------------------------
+* Initial state
+* --------------------------------------------------------------------------------------------------
+* Checkerboard, cell r,c stores (r+c) mod 2, set in the operating point: without it the cells sit at
+* their metastable point, draw crowbar current and crawl at ss_cold.
 .ic v(xarr.xr0c0.q)=0 v(xarr.xr0c0.qb)={vdd}
 + v(xarr.xr0c1.q)={vdd} v(xarr.xr0c1.qb)=0
 + v(xarr.xr0c2.q)=0 v(xarr.xr0c2.qb)={vdd}
@@ -327,6 +334,9 @@ VBLB15 BLB15 0 {vdd}
 + v(xarr.xr15c14.q)={vdd} v(xarr.xr15c14.qb)=0
 + v(xarr.xr15c15.q)=0 v(xarr.xr15c15.qb)={vdd}
 
+* --------------------------------------------------------------------------------------------------
+* Run
+* --------------------------------------------------------------------------------------------------
 .save v(WLEN) v(VDDP) v(WL0) v(WL1) v(WL2) v(WL3) v(WL4) v(WL5) v(WL6) v(WL7) v(WL8) v(WL9)
 + v(WL10) v(WL11) v(WL12) v(WL13) v(WL14) v(WL15) v(A4R) v(xdec.pa3) v(xdec.pa0)
 
@@ -340,6 +350,7 @@ let lo10 = 0.1*vp
 set lo10v = $&lo10
 let hi90 = 0.9*vp
 set hi90v = $&hi90
+* WLEN at the decoder pin to WL, 50 % points; WL15 fall and its 10-90 % rise
 meas tran d15 TRIG v(WLEN) VAL=$halfv RISE=1 TARG v(WL15) VAL=$halfv RISE=1
 meas tran d0 TRIG v(WLEN) VAL=$halfv RISE=2 TARG v(WL0) VAL=$halfv RISE=1
 meas tran f15 TRIG v(WLEN) VAL=$halfv FALL=1 TARG v(WL15) VAL=$halfv FALL=1
@@ -352,8 +363,8 @@ echo "t_wl15_ns = $&t_wl15_ns"
 echo "t_wl0_ns = $&t_wl0_ns"
 echo "t_wl15_fall_ns = $&t_wl15_fall_ns"
 echo "t_wl15_rise_ns = $&t_wl15_rise_ns"
-* address path: A4R at the pin (50 %) to the predecode line PA3 (true path) and PA0 (through the
-* complement inverter), 50 %: the address must settle this long before WLEN rises
+* Address pin to predecode line, the worse of PA3 (true) and PA0 (complement)
+* The address must settle this long before WLEN rises.
 meas tran pa3 TRIG v(A4R) VAL=$halfv RISE=1 TARG v(xdec.pa3) VAL=$halfv RISE=1
 meas tran pa0 TRIG v(A4R) VAL=$halfv FALL=1 TARG v(xdec.pa0) VAL=$halfv RISE=1
 let t_pre_ns = pa3*1e9
@@ -361,7 +372,7 @@ if pa0 gt pa3
   let t_pre_ns = pa0*1e9
 end
 echo "t_pre_ns = $&t_pre_ns"
-* only the addressed WL rises: WL1..WL14 over the whole run, WL0 in the first pulse, WL15 in the second
+* Unaddressed word lines: WL1..WL14 over the run, WL0 in the first pulse, WL15 in the second
 meas tran m1 MAX v(WL1)
 meas tran m2 MAX v(WL2)
 meas tran m3 MAX v(WL3)
@@ -426,6 +437,7 @@ if m15 gt others
 end
 let wl_other_max_mv = others*1000
 echo "wl_other_max_mv = $&wl_other_max_mv"
+* Lower of the two addressed WLs at mid-pulse
 meas tran s15 FIND v(WL15) AT=2.5n
 meas tran s0 FIND v(WL0) AT=6.5n
 let wl_sel_min_v = s15

@@ -1,40 +1,51 @@
-flop_own: input flop (inflop) clock-to-Q, setup, hold, static hold and power-up, behind the clock gate
-* CLK comes through a kit buffer and four clock gates (clkgate), each loaded like the macro's: 16 flop clock
-* pins + 5 fF of wire. Every D comes through a kit buffer from a PWL source with 100 ps edges. VDDP = VDD - 40 mV.
-* CLK (source) rises at 1, 11, 21 ns (edges 1, 2, 3) and falls at 6 and 16 ns: 5 ns high and 5 ns low phases.
-* Reference flop XF0 (15 fF on Q): D=0 at edge 1, rises at 3 ns (inside the high phase: the master must hold 0),
-* captured 1 at edge 2 (tcq_rise), falls at 13 ns (high phase), held 1 through the 16-21 ns low phase (slave
-* static while the master is transparent with the opposite value), captured 0 at edge 3 (tcq_fall).
-* Setup flops XS<k> (k=0..31): D rises (source midpoint) at 11180 - 10k ps and falls at +10 ns from that;
-* hold flops XH<k>: D falls at 10880 + 10k ps and rises 10 ns later. Resolution 10 ps.
-* Setup = smallest D-pin-to-CLKP time (50 % points) that still captures; setup10 also needs clock-to-Q within
-* 1.1 x the reference. Hold = smallest CLKP-to-D-pin change time that still keeps the old value (negative: the
-* change may come before the edge). A figure at the end of its sweep is range-bound (printed as is).
-* Hold requirement: the framer changes D 150 ps after CLK at the macro pin, i.e. 150 ps - t_clkgate after CLKP;
-* hold_margin_ps = (150 - t_clkgate_ps) - worst hold.
-* Power-up: XP1 (D=1) and XP2 (D=0) on VDDPU, ramped from 0 at 0.1-1.1 ns with CLKP low; ipu_na = their
-* supply current averaged over 20-23 ns (no crowbar: leakage only).
+* ==================================================================================================
+* flop_own.sp: input flop behind the clock gate, timing and power-up
+* ==================================================================================================
+
+* --------------------------------------------------------------------------------------------------
+* Supplies
+* --------------------------------------------------------------------------------------------------
 .param vdd=1.2
 VDD VDD 0 {vdd}
-VDDP VDDP 0 {vdd-0.04}
-VPU VDDPU 0 PWL(0 0 0.1n 0 1.1n {vdd-0.04})
+* VDDP a 40 mV header drop under VDD; VDDPU the same, ramped from 0 at 0.1-1.1 ns
+VDDP VDDP  0 {vdd-0.04}
+VPU  VDDPU 0 PWL(0 0 0.1n 0 1.1n {vdd-0.04})
+
+* --------------------------------------------------------------------------------------------------
+* Clock
+* --------------------------------------------------------------------------------------------------
+* CLK rises at 1, 11 and 21 ns (edges 1, 2, 3) and falls at 6 and 16 ns, through a kit buffer and
+* four clock gates, each loaded as in the macro by 16 flop clock pins and 5 fF of wire.
 VCLK CLKS 0 PWL(0 0 0.95n 0 1.05n {vdd} 5.95n {vdd} 6.05n 0 10.95n 0 11.05n {vdd} 15.95n {vdd} 16.05n 0 20.95n 0 21.05n {vdd})
 VWLOFF WLOFFS 0 0
-XBC CLK CLKS VDD 0 sg13g2_buf_8  ; drives the four clock gates
+XBC CLK   CLKS   VDD 0 sg13g2_buf_8  ; drives the four clock gates
 XBW WLOFF WLOFFS VDD 0 sg13g2_buf_2
 XG1 CLK WLOFF CLKP1 VDD 0 clkgate
-XCK1 CLKP1 0 cparasitic c=5f  ; clock wire
+XCK1 CLKP1 0 cparasitic c=5f         ; clock wire
 XG2 CLK WLOFF CLKP2 VDD 0 clkgate
-XCK2 CLKP2 0 cparasitic c=5f  ; clock wire
+XCK2 CLKP2 0 cparasitic c=5f         ; clock wire
 XG3 CLK WLOFF CLKP3 VDD 0 clkgate
-XCK3 CLKP3 0 cparasitic c=5f  ; clock wire
+XCK3 CLKP3 0 cparasitic c=5f         ; clock wire
 XG4 CLK WLOFF CLKP4 VDD 0 clkgate
-XCK4 CLKP4 0 cparasitic c=5f  ; clock wire
-* Reference flop for clock-to-Q and static hold
+XCK4 CLKP4 0 cparasitic c=5f         ; clock wire
+
+* --------------------------------------------------------------------------------------------------
+* Reference flop
+* --------------------------------------------------------------------------------------------------
+* Clock-to-Q and static hold, 15 fF on Q. D rises at 3 ns in the high phase (the master holds 0) and
+* is captured at edge 2; it falls at 13 ns and is held 1 through the 16-21 ns low phase (the slave
+* static while the master is transparent with the opposite value), then captured 0 at edge 3.
 VD0 DR0 0 PWL(0 0 2.95n 0 3.05n {vdd} 12.95n {vdd} 13.05n 0)
 XBD0 D0 DR0 VDDP 0 sg13g2_buf_2
 XF0 CLKP1 D0 Q0 VDDP 0 inflop
 XCQ0 Q0 0 cparasitic c=15f  ; control or predecode input plus wire
+
+* --------------------------------------------------------------------------------------------------
+* Setup and hold flops
+* --------------------------------------------------------------------------------------------------
+* Every D through a kit buffer from a PWL source with 100 ps edges, in steps of 10 ps. Setup flop
+* XS<k>: D rises (source midpoint) at 11180 - 10k ps and falls 10 ns later. Hold flop XH<k>: D falls at
+* 10880 + 10k ps and rises 10 ns later.
 VS0 DSS0 0 PWL(0 0 11.130n 0 11.230n {vdd} 21.130n {vdd} 21.230n 0)
 XBS0 DS0 DSS0 VDDP 0 sg13g2_buf_2
 XS0 CLKP1 DS0 QS0 VDDP 0 inflop
@@ -291,12 +302,20 @@ VH31 DHS31 0 PWL(0 {vdd} 11.140n {vdd} 11.240n 0 21.140n 0 21.240n {vdd})
 XBH31 DH31 DHS31 VDDP 0 sg13g2_buf_2
 XH31 CLKP4 DH31 QH31 VDDP 0 inflop
 XCH31 QH31 0 cparasitic c=15f
-* Power-up flops: CLKP held low (as in power-down), D from the always-on side
+
+* --------------------------------------------------------------------------------------------------
+* Power-up flops
+* --------------------------------------------------------------------------------------------------
+* On VDDPU, CLKP held low as in power-down, D=1 and D=0 from the always-on side
 VDP1 DPS1 0 {vdd}
 XBP1 DP1 DPS1 VDD 0 sg13g2_buf_2
 XP1 0 DP1 QP1 VDDPU 0 inflop
 XBP2 DP2 0 VDD 0 sg13g2_buf_2
 XP2 0 DP2 QP2 VDDPU 0 inflop
+
+* --------------------------------------------------------------------------------------------------
+* Run
+* --------------------------------------------------------------------------------------------------
 .save v(CLK) v(CLKP1) v(CLKP2) v(CLKP3) v(CLKP4) v(VDDP) v(D0) v(Q0) v(QP1) v(QP2) i(VPU) v(DS0)
 .save v(QS0) v(DS1) v(QS1) v(DS2) v(QS2) v(DS3) v(QS3) v(DS4) v(QS4) v(DS5) v(QS5) v(DS6)
 .save v(QS6) v(DS7) v(QS7) v(DS8) v(QS8) v(DS9) v(QS9) v(DS10) v(QS10) v(DS11) v(QS11) v(DS12)
@@ -314,6 +333,7 @@ set num_threads=1
 tran 20p 23.5n
 let vh = v(VDDP)[0]/2
 let vq = v(VDDP)[0]
+* Clock gate delay
 meas tran tck2 when v(CLK)=0.6 rise=2
 meas tran tc1a when v(CLKP1)=0.6 rise=2
 meas tran tc1b when v(CLKP1)=0.6 rise=3
@@ -325,6 +345,7 @@ meas tran tc4a when v(CLKP4)=0.6 rise=2
 meas tran tc4b when v(CLKP4)=0.6 rise=3
 let t_clkgate_ps = (tc1a - tck2)*1e12
 echo "t_clkgate_ps = $&t_clkgate_ps"
+* Clock-to-Q and static hold of the reference flop
 meas tran tqr when v(Q0)=$&vh rise=1 td=11n
 meas tran tqf when v(Q0)=$&vh fall=1 td=21n
 let tcq_rise_ps = (tqr - tc1a)*1e12
@@ -337,6 +358,8 @@ let q0_low_max_mv = q0max*1000
 let q1_high_droop_mv = (vq - q1min)*1000
 echo "q0_low_max_mv = $&q0_low_max_mv"
 echo "q1_high_droop_mv = $&q1_high_droop_mv"
+* Setup: the least D-pin-to-CLKP time (50 % points) that still captures; setup10 also needs a
+* clock-to-Q within 1.1 x the reference's. A figure at the end of its sweep is range-bound.
 let su_r = 1000
 let su_f = 1000
 let su10_r = 1000
@@ -384,6 +407,7 @@ echo "setup_rise_ps = $&su_r"
 echo "setup_fall_ps = $&su_f"
 echo "setup10_rise_ps = $&su10_r"
 echo "setup10_fall_ps = $&su10_f"
+* Hold: the least CLKP-to-D-pin time that still keeps the old value (negative: before the edge)
 let ho_r = 1000
 let ho_f = 1000
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
@@ -413,6 +437,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
 end
 echo "hold_fall_ps = $&ho_f"
 echo "hold_rise_ps = $&ho_r"
+* Hold margin: the framer changes D 150 ps after CLK at the pin, 150 ps - t_clkgate after CLKP
 let hw = ho_f
 if ho_r > ho_f
   let hw = ho_r
@@ -421,6 +446,7 @@ let hold_req_ps = 150 - t_clkgate_ps
 let hold_margin_ps = hold_req_ps - hw
 echo "hold_req_ps = $&hold_req_ps"
 echo "hold_margin_ps = $&hold_margin_ps"
+* Power-up: supply current of both flops over 20-23 ns, leakage only when there is no crowbar
 meas tran ipu avg i(VPU) from=20n to=23n
 let ipu_na = abs(ipu)*1e9
 echo "ipu_na = $&ipu_na"

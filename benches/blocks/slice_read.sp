@@ -1,58 +1,41 @@
-* slice_read: sense_slice read bench (schematic). Write 0, read; write 1, read, in one column and after switching columns
-* Bench of the sense-slice helper. Sequence (one 10 ns cycle each, CLKP rise at the cycle start, 10 ns of precharge first):
-*   cycle  1 t0= 10.0 ns: write column 0 data 0
-*   cycle  2 t0= 20.0 ns: read  column 0 data 0
-*   cycle  3 t0= 30.0 ns: write column 0 data 1
-*   cycle  4 t0= 40.0 ns: read  column 0 data 1
-*   cycle  5 t0= 50.0 ns: write column 1 data 0
-*   cycle  6 t0= 60.0 ns: read  column 0 data 1
-*   cycle  7 t0= 70.0 ns: read  column 1 data 0
-*   cycle  8 t0= 80.0 ns: write column 1 data 1
-*   cycle  9 t0= 90.0 ns: read  column 1 data 1
-*   cycle 10 t0=100.0 ns: write column 0 data 0
-*   cycle 11 t0=110.0 ns: read  column 1 data 1
-*   cycle 12 t0=120.0 ns: read  column 0 data 0
-* Loads: 16 bitcells a column (row 15 is the accessed cell, rows 0-14 have WL at VSS and hold the data that
-* hurts the read most: column 0 stores 0 (leaks BL low against a read 1), column 1 stores 1), plus an 8 fF
-* cparasitic wire (0.5 fF a cell) on each bit line. Controls: PWL sources with 100 ps edges through kit
-* buffers on VDDP, at the contract's tt timing (fixed at every corner): select/precharge release 0.40 ns,
-* WL buffer input 0.50 ns, SAE buffer input 0.92 ns (SAE at about 1.0 ns), SEL off 1.25 ns, WL off 1.30 ns;
-* a write holds SEL and WDEN to 2.05 ns and WL to 1.85 ns; everything returns to precharge at 5.0 ns.
-* SO/SOB each drive a kit inverter (the SR latch's input gate) and 1 fF of wire.
-* VDDP is {vdd} less a 40 mV header drop.
-* Figures printed: per read and worst over the reads: bl_split_mv (BL-BLB at SAE's 50 % point, signed by the
-* expected data), so_split_mv and dl_split_mv (SO-SOB and DL-DLB when SAE reaches 20 % of VDDP, signed),
-* so_over_dl_min (their least ratio; the technique's early split), t_resolve_ps (SAE 50 % to the losing output
-* below 20 % of VDDP), dl_win_min_v (lowest winning data line while the column is selected), read_errors
-* (SO-SOB at 4.5 ns of the wrong sign or under half of VDDP), write_errors (the accessed cell's Q at 4.5 ns).
-* Results of this deck (schematic, worst over the 7 reads, no errors at any of these corners):
-*   tt:      bl_split 789 mV, so_over_dl 0.66, t_resolve 92 ps,  dl_win_min 0.88 V
-*   ss_cold: bl_split 456 mV, so_over_dl 0.77, t_resolve 150 ps, dl_win_min 0.79 V
-*   sf_cold: bl_split 492 mV, so_over_dl 0.81, t_resolve 124 ps, dl_win_min 0.80 V
-*   ff_hot:  bl_split 900 mV, so_over_dl 0.58, t_resolve 76 ps,  dl_win_min 0.96 V
-* The splits are large because this deck's timing is fixed PWL at the contract's tt values; the control's
-* own chain sets the real SAE time at each corner.
+* ==================================================================================================
+* slice_read.sp: sense slice writes and reads, both columns
+* ==================================================================================================
+* The timing is fixed PWL at the contract's tt values, so the splits are larger than with the
+* control's own chain, which sets the real SAE time at each corner.
 
+* --------------------------------------------------------------------------------------------------
+* Supplies
+* --------------------------------------------------------------------------------------------------
+* VDDP a 40 mV header drop under VDD
 .param vdrop=0.04
 .param vp={vdd-vdrop}
-VDD  VDD 0 {vdd}
+VDD  VDD  0 {vdd}
 VDDP VDDP 0 {vp}
-VSS  VSS 0 0
+VSS VSS 0 0
 
-* kit buffers for the controls (output first)
+* --------------------------------------------------------------------------------------------------
+* Controls
+* --------------------------------------------------------------------------------------------------
+* Kit buffers on VDDP from PWL sources with 100 ps edges, one 10 ns cycle each after 10 ns of
+* precharge. Release of select and precharge 0.40 ns, WL buffer input 0.50 ns, SAE buffer input 0.92 ns
+* (SAE at about 1.0 ns), SEL off 1.25 ns, WL off 1.30 ns; a write holds SEL and WDEN to 2.05 ns and WL to
+* 1.85 ns; all return to precharge at 5.0 ns.
 XB_PRE0_N PRE0_N IN_PRE0_N VDDP VSS sg13g2_buf_2
 XB_PRE1_N PRE1_N IN_PRE1_N VDDP VSS sg13g2_buf_2
 XB_PRED_N PRED_N IN_PRED_N VDDP VSS sg13g2_buf_2
-XB_SEL0 SEL0 IN_SEL0 VDDP VSS sg13g2_buf_2
+XB_SEL0   SEL0   IN_SEL0   VDDP VSS sg13g2_buf_2
 XB_SEL0_N SEL0_N IN_SEL0_N VDDP VSS sg13g2_buf_2
-XB_SEL1 SEL1 IN_SEL1 VDDP VSS sg13g2_buf_2
+XB_SEL1   SEL1   IN_SEL1   VDDP VSS sg13g2_buf_2
 XB_SEL1_N SEL1_N IN_SEL1_N VDDP VSS sg13g2_buf_2
-XB_SAE SAE IN_SAE VDDP VSS sg13g2_buf_2
-XB_WDEN WDEN IN_WDEN VDDP VSS sg13g2_buf_2
-XB_D D IN_D VDDP VSS sg13g2_buf_2
-XB_WL WL15 IN_WL VDDP VSS sg13g2_buf_4
+XB_SAE    SAE    IN_SAE    VDDP VSS sg13g2_buf_2
+XB_WDEN   WDEN   IN_WDEN   VDDP VSS sg13g2_buf_2
+XB_D      D      IN_D      VDDP VSS sg13g2_buf_2
+XB_WL     WL15   IN_WL     VDDP VSS sg13g2_buf_4
 XCWL WL15 VSS cparasitic c=8f  ; word-line wire across the 16 columns (only two cells' gates are on it here)
 
+* Cycles from 10 ns: write c0 0, read c0 0, write c0 1, read c0 1, write c1 0, read c0 1, read c1 0,
+* write c1 1, read c1 1, write c0 0, read c1 1, read c0 0
 V_PRE0_N IN_PRE0_N 0 PWL(0 0 10.40n 0 10.50n {vp} 15.00n {vp} 15.10n 0 20.40n 0 20.50n {vp} 25.00n {vp} 25.10n 0 30.40n 0 30.50n {vp} 35.00n {vp} 35.10n 0 40.40n 0 40.50n {vp} 45.00n {vp} 45.10n 0 60.40n 0 60.50n {vp} 65.00n {vp} 65.10n 0 100.40n 0 100.50n {vp} 105.00n {vp} 105.10n 0 120.40n 0 120.50n {vp} 125.00n {vp} 125.10n 0)
 V_PRE1_N IN_PRE1_N 0 PWL(0 0 50.40n 0 50.50n {vp} 55.00n {vp} 55.10n 0 70.40n 0 70.50n {vp} 75.00n {vp} 75.10n 0 80.40n 0 80.50n {vp} 85.00n {vp} 85.10n 0 90.40n 0 90.50n {vp} 95.00n {vp} 95.10n 0 110.40n 0 110.50n {vp} 115.00n {vp} 115.10n 0)
 V_PRED_N IN_PRED_N 0 PWL(0 0 10.40n 0 10.50n {vp} 15.00n {vp} 15.10n 0 20.40n 0 20.50n {vp} 25.00n {vp} 25.10n 0 30.40n 0 30.50n {vp} 35.00n {vp} 35.10n 0 40.40n 0 40.50n {vp} 45.00n {vp} 45.10n 0 50.40n 0 50.50n {vp} 55.00n {vp} 55.10n 0 60.40n 0 60.50n {vp} 65.00n {vp} 65.10n 0 70.40n 0 70.50n {vp} 75.00n {vp} 75.10n 0 80.40n 0 80.50n {vp} 85.00n {vp} 85.10n 0 90.40n 0 90.50n {vp} 95.00n {vp} 95.10n 0 100.40n 0 100.50n {vp} 105.00n {vp} 105.10n 0 110.40n 0 110.50n {vp} 115.00n {vp} 115.10n 0 120.40n 0 120.50n {vp} 125.00n {vp} 125.10n 0)
@@ -65,50 +48,61 @@ V_WDEN IN_WDEN 0 PWL(0 0 10.40n 0 10.50n {vp} 12.05n {vp} 12.15n 0 30.40n 0 30.5
 V_D IN_D 0 PWL(0 0 30.15n 0 30.25n {vp} 50.15n {vp} 50.25n 0 60.15n 0 60.25n {vp} 70.15n {vp} 70.25n 0 80.15n 0 80.25n {vp} 100.15n {vp} 100.25n 0 110.15n 0 110.25n {vp} 120.15n {vp} 120.25n 0)
 V_WL IN_WL 0 PWL(0 0 10.50n 0 10.60n {vp} 11.85n {vp} 11.95n 0 20.50n 0 20.60n {vp} 21.30n {vp} 21.40n 0 30.50n 0 30.60n {vp} 31.85n {vp} 31.95n 0 40.50n 0 40.60n {vp} 41.30n {vp} 41.40n 0 50.50n 0 50.60n {vp} 51.85n {vp} 51.95n 0 60.50n 0 60.60n {vp} 61.30n {vp} 61.40n 0 70.50n 0 70.60n {vp} 71.30n {vp} 71.40n 0 80.50n 0 80.60n {vp} 81.85n {vp} 81.95n 0 90.50n 0 90.60n {vp} 91.30n {vp} 91.40n 0 100.50n 0 100.60n {vp} 101.85n {vp} 101.95n 0 110.50n 0 110.60n {vp} 111.30n {vp} 111.40n 0 120.50n 0 120.60n {vp} 121.30n {vp} 121.40n 0)
 
+* --------------------------------------------------------------------------------------------------
+* Slice and its next stage
+* --------------------------------------------------------------------------------------------------
 XDUT BL0 BLB0 BL1 BLB1 PRE0_N PRE1_N PRED_N SEL0 SEL0_N SEL1 SEL1_N D WDEN SAE SO SOB VDDP VDD VSS sense_slice
-XIL0 SOL SO  VDDP VSS sg13g2_inv_1   ; next stage: one latch input gate
+XIL0 SOL  SO  VDDP VSS sg13g2_inv_1  ; next stage: one latch input gate
 XIL1 SOBL SOB VDDP VSS sg13g2_inv_1  ; next stage: one latch input gate
 XCSO  SO  VSS cparasitic c=1f
 XCSOB SOB VSS cparasitic c=1f
 
-* bit-line loads: 16 bitcells a column, row 15 accessed
-XA0_0 BL0 BLB0 VSS VDD VSS bitcell
-XA0_1 BL0 BLB0 VSS VDD VSS bitcell
-XA0_2 BL0 BLB0 VSS VDD VSS bitcell
-XA0_3 BL0 BLB0 VSS VDD VSS bitcell
-XA0_4 BL0 BLB0 VSS VDD VSS bitcell
-XA0_5 BL0 BLB0 VSS VDD VSS bitcell
-XA0_6 BL0 BLB0 VSS VDD VSS bitcell
-XA0_7 BL0 BLB0 VSS VDD VSS bitcell
-XA0_8 BL0 BLB0 VSS VDD VSS bitcell
-XA0_9 BL0 BLB0 VSS VDD VSS bitcell
-XA0_10 BL0 BLB0 VSS VDD VSS bitcell
-XA0_11 BL0 BLB0 VSS VDD VSS bitcell
-XA0_12 BL0 BLB0 VSS VDD VSS bitcell
-XA0_13 BL0 BLB0 VSS VDD VSS bitcell
-XA0_14 BL0 BLB0 VSS VDD VSS bitcell
+* --------------------------------------------------------------------------------------------------
+* Bit-line loads
+* --------------------------------------------------------------------------------------------------
+* 16 cells a column, row 15 accessed
+XA0_0  BL0 BLB0 VSS  VDD VSS bitcell
+XA0_1  BL0 BLB0 VSS  VDD VSS bitcell
+XA0_2  BL0 BLB0 VSS  VDD VSS bitcell
+XA0_3  BL0 BLB0 VSS  VDD VSS bitcell
+XA0_4  BL0 BLB0 VSS  VDD VSS bitcell
+XA0_5  BL0 BLB0 VSS  VDD VSS bitcell
+XA0_6  BL0 BLB0 VSS  VDD VSS bitcell
+XA0_7  BL0 BLB0 VSS  VDD VSS bitcell
+XA0_8  BL0 BLB0 VSS  VDD VSS bitcell
+XA0_9  BL0 BLB0 VSS  VDD VSS bitcell
+XA0_10 BL0 BLB0 VSS  VDD VSS bitcell
+XA0_11 BL0 BLB0 VSS  VDD VSS bitcell
+XA0_12 BL0 BLB0 VSS  VDD VSS bitcell
+XA0_13 BL0 BLB0 VSS  VDD VSS bitcell
+XA0_14 BL0 BLB0 VSS  VDD VSS bitcell
 XA0_15 BL0 BLB0 WL15 VDD VSS bitcell
 XCW0  BL0  VSS cparasitic c=8f  ; bit-line wire, 0.5 fF a cell
 XCWB0 BLB0 VSS cparasitic c=8f
-XA1_0 BL1 BLB1 VSS VDD VSS bitcell
-XA1_1 BL1 BLB1 VSS VDD VSS bitcell
-XA1_2 BL1 BLB1 VSS VDD VSS bitcell
-XA1_3 BL1 BLB1 VSS VDD VSS bitcell
-XA1_4 BL1 BLB1 VSS VDD VSS bitcell
-XA1_5 BL1 BLB1 VSS VDD VSS bitcell
-XA1_6 BL1 BLB1 VSS VDD VSS bitcell
-XA1_7 BL1 BLB1 VSS VDD VSS bitcell
-XA1_8 BL1 BLB1 VSS VDD VSS bitcell
-XA1_9 BL1 BLB1 VSS VDD VSS bitcell
-XA1_10 BL1 BLB1 VSS VDD VSS bitcell
-XA1_11 BL1 BLB1 VSS VDD VSS bitcell
-XA1_12 BL1 BLB1 VSS VDD VSS bitcell
-XA1_13 BL1 BLB1 VSS VDD VSS bitcell
-XA1_14 BL1 BLB1 VSS VDD VSS bitcell
+XA1_0  BL1 BLB1 VSS  VDD VSS bitcell
+XA1_1  BL1 BLB1 VSS  VDD VSS bitcell
+XA1_2  BL1 BLB1 VSS  VDD VSS bitcell
+XA1_3  BL1 BLB1 VSS  VDD VSS bitcell
+XA1_4  BL1 BLB1 VSS  VDD VSS bitcell
+XA1_5  BL1 BLB1 VSS  VDD VSS bitcell
+XA1_6  BL1 BLB1 VSS  VDD VSS bitcell
+XA1_7  BL1 BLB1 VSS  VDD VSS bitcell
+XA1_8  BL1 BLB1 VSS  VDD VSS bitcell
+XA1_9  BL1 BLB1 VSS  VDD VSS bitcell
+XA1_10 BL1 BLB1 VSS  VDD VSS bitcell
+XA1_11 BL1 BLB1 VSS  VDD VSS bitcell
+XA1_12 BL1 BLB1 VSS  VDD VSS bitcell
+XA1_13 BL1 BLB1 VSS  VDD VSS bitcell
+XA1_14 BL1 BLB1 VSS  VDD VSS bitcell
 XA1_15 BL1 BLB1 WL15 VDD VSS bitcell
 XCW1  BL1  VSS cparasitic c=8f  ; bit-line wire, 0.5 fF a cell
 XCWB1 BLB1 VSS cparasitic c=8f
 
+* --------------------------------------------------------------------------------------------------
+* Stored data
+* --------------------------------------------------------------------------------------------------
+* Rows 0-14 hold the data that hurts a read most: column 0 stores 0 (leaks BL low against a read of
+* a 1), column 1 stores 1.
 .ic v(xa0_0.q)=0 v(xa0_0.qb)={vdd}
 .ic v(xa0_1.q)=0 v(xa0_1.qb)={vdd}
 .ic v(xa0_2.q)=0 v(xa0_2.qb)={vdd}
@@ -142,6 +136,9 @@ XCWB1 BLB1 VSS cparasitic c=8f
 .ic v(xa0_15.q)={vdd} v(xa0_15.qb)=0
 .ic v(xa1_15.q)={vdd} v(xa1_15.qb)=0
 
+* --------------------------------------------------------------------------------------------------
+* Run
+* --------------------------------------------------------------------------------------------------
 .save v(VDDP) v(BL0) v(BLB0) v(BL1) v(BLB1) v(SO) v(SOB) v(SAE) v(SEL0) v(SEL1) v(xdut.dl) v(xdut.dlb)
 .save v(xa0_15.q) v(xa1_15.q)
 
@@ -161,10 +158,14 @@ let tres_worst = -1
 let dlwin_worst = 1e3
 let rd_err = 0
 let wr_err = 0
-* cycle 1: write 0 to column 0; check Q of the accessed cell at 14.5 ns
+* Each read: bl_split_mv is BL-BLB at SAE's 50 % point, so_split_mv and dl_split_mv SO-SOB and DL-DLB
+* when SAE reaches 20 % of VDDP, all signed by the expected data; t_resolve_ps is SAE at 50 % to the
+* losing output under 20 % of VDDP; dl_win_min_v the lowest winning data line while selected. A read
+* error is SO-SOB at 4.5 ns of the wrong sign or under half of VDDP; a write error the cell's Q at 4.5 ns.
+* Cycle 1: write 0 to column 0; check Q of the accessed cell at 14.5 ns
 meas tran wq0 find v(xa0_15.q) at=14.50n
 let wr_err = wr_err + (wq0 gt vhalf)
-* cycle 2: read column 0, expect 0
+* Cycle 2: read column 0, expect 0
 meas tran tsae1 when v(SAE)=$&vhalf rise=1 td=20.00n
 meas tran tpre1 when v(SAE)=$&vpre rise=1 td=20.00n
 meas tran bl1 find dbl0 at=$&tsae1
@@ -192,10 +193,10 @@ end
 if dw1 lt dlwin_worst
   let dlwin_worst = dw1
 end
-* cycle 3: write 1 to column 0; check Q of the accessed cell at 34.5 ns
+* Cycle 3: write 1 to column 0; check Q of the accessed cell at 34.5 ns
 meas tran wq2 find v(xa0_15.q) at=34.50n
 let wr_err = wr_err + (wq2 lt vhalf)
-* cycle 4: read column 0, expect 1
+* Cycle 4: read column 0, expect 1
 meas tran tsae3 when v(SAE)=$&vhalf rise=1 td=40.00n
 meas tran tpre3 when v(SAE)=$&vpre rise=1 td=40.00n
 meas tran bl3 find dbl0 at=$&tsae3
@@ -223,10 +224,10 @@ end
 if dw3 lt dlwin_worst
   let dlwin_worst = dw3
 end
-* cycle 5: write 0 to column 1; check Q of the accessed cell at 54.5 ns
+* Cycle 5: write 0 to column 1; check Q of the accessed cell at 54.5 ns
 meas tran wq4 find v(xa1_15.q) at=54.50n
 let wr_err = wr_err + (wq4 gt vhalf)
-* cycle 6: read column 0, expect 1
+* Cycle 6: read column 0, expect 1
 meas tran tsae5 when v(SAE)=$&vhalf rise=1 td=60.00n
 meas tran tpre5 when v(SAE)=$&vpre rise=1 td=60.00n
 meas tran bl5 find dbl0 at=$&tsae5
@@ -254,7 +255,7 @@ end
 if dw5 lt dlwin_worst
   let dlwin_worst = dw5
 end
-* cycle 7: read column 1, expect 0
+* Cycle 7: read column 1, expect 0
 meas tran tsae6 when v(SAE)=$&vhalf rise=1 td=70.00n
 meas tran tpre6 when v(SAE)=$&vpre rise=1 td=70.00n
 meas tran bl6 find dbl1 at=$&tsae6
@@ -282,10 +283,10 @@ end
 if dw6 lt dlwin_worst
   let dlwin_worst = dw6
 end
-* cycle 8: write 1 to column 1; check Q of the accessed cell at 84.5 ns
+* Cycle 8: write 1 to column 1; check Q of the accessed cell at 84.5 ns
 meas tran wq7 find v(xa1_15.q) at=84.50n
 let wr_err = wr_err + (wq7 lt vhalf)
-* cycle 9: read column 1, expect 1
+* Cycle 9: read column 1, expect 1
 meas tran tsae8 when v(SAE)=$&vhalf rise=1 td=90.00n
 meas tran tpre8 when v(SAE)=$&vpre rise=1 td=90.00n
 meas tran bl8 find dbl1 at=$&tsae8
@@ -313,10 +314,10 @@ end
 if dw8 lt dlwin_worst
   let dlwin_worst = dw8
 end
-* cycle 10: write 0 to column 0; check Q of the accessed cell at 104.5 ns
+* Cycle 10: write 0 to column 0; check Q of the accessed cell at 104.5 ns
 meas tran wq9 find v(xa0_15.q) at=104.50n
 let wr_err = wr_err + (wq9 gt vhalf)
-* cycle 11: read column 1, expect 1
+* Cycle 11: read column 1, expect 1
 meas tran tsae10 when v(SAE)=$&vhalf rise=1 td=110.00n
 meas tran tpre10 when v(SAE)=$&vpre rise=1 td=110.00n
 meas tran bl10 find dbl1 at=$&tsae10
@@ -344,7 +345,7 @@ end
 if dw10 lt dlwin_worst
   let dlwin_worst = dw10
 end
-* cycle 12: read column 0, expect 0
+* Cycle 12: read column 0, expect 0
 meas tran tsae11 when v(SAE)=$&vhalf rise=1 td=120.00n
 meas tran tpre11 when v(SAE)=$&vpre rise=1 td=120.00n
 meas tran bl11 find dbl0 at=$&tsae11
@@ -372,6 +373,7 @@ end
 if dw11 lt dlwin_worst
   let dlwin_worst = dw11
 end
+* Worst over the reads
 echo "bl_split_mv = $&bl_worst"
 echo "so_over_dl_min = $&ratio_worst"
 echo "t_resolve_ps = $&tres_worst"

@@ -1,6 +1,6 @@
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
 # offset_search.toml: the offset search's undecided case, for the project's tests
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
 # Not a sign-off configuration (CI signs off only those in signoff/); tests/test_offset_search.py
 # runs its one bench with `signoff sim` and expects the search to print no offset.
 kind = "models"
@@ -27,5 +27,5 @@ schematic = ["cells/sense_slice.sp", "cells/precharge.sp", "cells/colsel.sp", "c
 options = "method=gear reltol=1e-3 klu"
 
 [[bench]]
-name     = "sa_offset_undecided"
-deck     = "tests/cases/sa_offset_undecided.sp"
+name = "sa_offset_undecided"
+deck = "tests/cases/sa_offset_undecided.sp"

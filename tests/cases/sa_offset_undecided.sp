@@ -1,79 +1,87 @@
-* sa_offset undecided case: a copy of benches/sa_offset.sp with the amplifier's outputs DELIBERATELY
-* shorted (an ideal 0 V source from SO to SOB, below), so no split decides a 1 and the search's range
-* ends cannot decide 0 and 1. This deck must print no offset_mv, only its error line.
-* Deliberate test case: never use it as a design bench.
-* Holds sense_slice with its real bit-line loads: 16 bitcells a column (word lines at VSS: no cell is read)
-* and an 8 fF cparasitic wire on each bit line; column 1 is unselected and stays clamped.
-* The split is made at the bit lines, outside the IP: a kit MIM capacitor (cap_cmim 1.5u x 1.5u, about 3.4 fF)
-* from each of BL0 and BLB0 to a bench PWL source. After the precharge releases, the source on the line that
-* must fall steps down (100 ps edge) by ainj volts per requested mV, so the line falls as in a read and the
-* other stays at VDDP; xs > 0 lowers BLB0 (a 1), xs < 0 lowers BL0 (a 0). The split itself is MEASURED:
-* BL0-BLB0 at SAE's 50 % point, so the injection's scale needs no calibration.
-* Cycle (the contract's tt timing from CLKP rise at 0 ns): PRE0_N, PRED_N, SEL0 released at 0.4 ns;
-* split injected 0.6-0.7 ns; SAE buffer input at 0.92 ns (SAE about 1.0 ns); SEL0 off 0.25 ns after SAE as the control
-* does; the decision SO-SOB is read at 1.6 ns. Controls come from PWL sources through kit buffers on VDDP (VDDP = {vdd} - 40 mV).
-* Search (.control): the decision at xs = -80 and +80 (about -86 mV and +86 mV of split at tt) must be 0 and 1,
-* each resolved to more than half of VDDP; then 8 bisection steps (0.6 mV) on xs; a last run at the
-* bracket's midpoint measures the split there, and that fresh measure is printed once as offset_mv:
-* the bit-line split at which the amplifier is balanced (positive: it needs BL above BLB by that much
-* to read a 1). Mismatch is kept across alterparam and reset (signoff).
-* Loop state lives in the const plot; each run's measures are read from its own fresh plot, so a failed
-* measure is an ngspice error (which voids the run), never an old value.
+* ==================================================================================================
+* sa_offset_undecided.sp: deliberate short of the amplifier's outputs, undecided case
+* ==================================================================================================
+* Deliberate test case, never a design bench: benches/sa_offset.sp with SO tied to SOB by an ideal
+* 0 V source, so no split decides a 1 and the ends of the search's range cannot decide 0 and 1. This
+* deck must print no offset_mv, only its error line.
+* Mismatch is kept across alterparam and reset (signoff), so the search below sees one sample.
 
+* --------------------------------------------------------------------------------------------------
+* Supplies and injection scale
+* --------------------------------------------------------------------------------------------------
+* VDDP a 40 mV header drop under VDD; xs the requested split in mV, ainj the step in V a requested mV
 .param vdrop=0.04
 .param vp={vdd-vdrop}
 .param xs=0
 .param ainj=0.012
-VDD  VDD 0 {vdd}
+VDD  VDD  0 {vdd}
 VDDP VDDP 0 {vp}
-VSS  VSS 0 0
+VSS VSS 0 0
 
+* --------------------------------------------------------------------------------------------------
+* Controls
+* --------------------------------------------------------------------------------------------------
+* The contract's tt timing from CLKP rise at 0 ns; the decision SO-SOB is read at 1.6 ns
 XB_PRE0_N PRE0_N IN_PRE0_N VDDP VSS sg13g2_buf_2
 XB_PRE1_N PRE1_N IN_PRE1_N VDDP VSS sg13g2_buf_2
 XB_PRED_N PRED_N IN_PRED_N VDDP VSS sg13g2_buf_2
-XB_SEL0 SEL0 IN_SEL0 VDDP VSS sg13g2_buf_2
+XB_SEL0   SEL0   IN_SEL0   VDDP VSS sg13g2_buf_2
 XB_SEL0_N SEL0_N IN_SEL0_N VDDP VSS sg13g2_buf_2
-XB_SEL1 SEL1 IN_SEL1 VDDP VSS sg13g2_buf_2
+XB_SEL1   SEL1   IN_SEL1   VDDP VSS sg13g2_buf_2
 XB_SEL1_N SEL1_N IN_SEL1_N VDDP VSS sg13g2_buf_2
-XB_SAE SAE IN_SAE VDDP VSS sg13g2_buf_2
-XB_WDEN WDEN IN_WDEN VDDP VSS sg13g2_buf_2
-XB_D D IN_D VDDP VSS sg13g2_buf_2
+XB_SAE    SAE    IN_SAE    VDDP VSS sg13g2_buf_2
+XB_WDEN   WDEN   IN_WDEN   VDDP VSS sg13g2_buf_2
+XB_D      D      IN_D      VDDP VSS sg13g2_buf_2
+
+* Release at 0.4 ns; SAE at about 1.0 ns (buffer input 0.92 ns); SEL0 off 0.25 ns after SAE, as
+* the control does
 V_PRE0_N IN_PRE0_N 0 PWL(0 0 0.40n 0 0.50n {vp})
 V_PRE1_N IN_PRE1_N 0 0
 V_PRED_N IN_PRED_N 0 PWL(0 0 0.40n 0 0.50n {vp})
 V_SEL0   IN_SEL0   0 PWL(0 0 0.40n 0 0.50n {vp} 1.25n {vp} 1.35n 0)
 V_SEL0_N IN_SEL0_N 0 PWL(0 {vp} 0.40n {vp} 0.50n 0 1.25n 0 1.35n {vp})
-V_SEL1   IN_SEL1   0 0
+V_SEL1 IN_SEL1 0 0
 V_SEL1_N IN_SEL1_N 0 {vp}
 V_SAE    IN_SAE    0 PWL(0 0 0.92n 0 1.02n {vp})
-V_WDEN   IN_WDEN   0 0
-V_D      IN_D      0 0
+V_WDEN IN_WDEN 0 0
+V_D    IN_D    0 0
 
-* split injection through kit MIM capacitors
+* --------------------------------------------------------------------------------------------------
+* Split injection
+* --------------------------------------------------------------------------------------------------
+* Outside the slice: 0.6-0.7 ns, the source on the line that must fall steps down by ainj V a requested
+* mV through a 3.4 fF MIM capacitor, so the line falls as in a read; xs > 0 lowers BLB0 (a 1), xs < 0
+* BL0 (a 0). The split is measured at SAE's 50 % point, so the scale needs no calibration.
 VINJ  INJ  0 PWL(0 0 0.60n 0 0.70n {-ainj*max(-xs,0)})
 VINJB INJB 0 PWL(0 0 0.60n 0 0.70n {-ainj*max(xs,0)})
 XCI  BL0  INJ  cap_cmim w=1.5u l=1.5u
 XCIB BLB0 INJB cap_cmim w=1.5u l=1.5u
 
+* --------------------------------------------------------------------------------------------------
+* Slice and its next stage
+* --------------------------------------------------------------------------------------------------
 XDUT BL0 BLB0 BL1 BLB1 PRE0_N PRE1_N PRED_N SEL0 SEL0_N SEL1 SEL1_N D WDEN SAE SO SOB VDDP VDD VSS sense_slice
-XIL0 SOL SO  VDDP VSS sg13g2_inv_1   ; next stage: one latch input gate
+XIL0 SOL  SO  VDDP VSS sg13g2_inv_1  ; next stage: one latch input gate
 XIL1 SOBL SOB VDDP VSS sg13g2_inv_1  ; next stage: one latch input gate
 XCSO  SO  VSS cparasitic c=1f
 XCSOB SOB VSS cparasitic c=1f
-* DELIBERATE TEST SHORT: SO tied to SOB (ideal source, test only)
+* Deliberate test short: SO tied to SOB (ideal source, test only)
 VKAT SO SOB 0
 
-* bit-line loads: 16 bitcells a column, word lines at VSS; stored data alternate by row
-XA0_0 BL0 BLB0 VSS VDD VSS bitcell
-XA0_1 BL0 BLB0 VSS VDD VSS bitcell
-XA0_2 BL0 BLB0 VSS VDD VSS bitcell
-XA0_3 BL0 BLB0 VSS VDD VSS bitcell
-XA0_4 BL0 BLB0 VSS VDD VSS bitcell
-XA0_5 BL0 BLB0 VSS VDD VSS bitcell
-XA0_6 BL0 BLB0 VSS VDD VSS bitcell
-XA0_7 BL0 BLB0 VSS VDD VSS bitcell
-XA0_8 BL0 BLB0 VSS VDD VSS bitcell
-XA0_9 BL0 BLB0 VSS VDD VSS bitcell
+* --------------------------------------------------------------------------------------------------
+* Bit-line loads
+* --------------------------------------------------------------------------------------------------
+* 16 cells a column, word lines at VSS, and 8 fF of wire; column 1 unselected and clamped
+XA0_0  BL0 BLB0 VSS VDD VSS bitcell
+XA0_1  BL0 BLB0 VSS VDD VSS bitcell
+XA0_2  BL0 BLB0 VSS VDD VSS bitcell
+XA0_3  BL0 BLB0 VSS VDD VSS bitcell
+XA0_4  BL0 BLB0 VSS VDD VSS bitcell
+XA0_5  BL0 BLB0 VSS VDD VSS bitcell
+XA0_6  BL0 BLB0 VSS VDD VSS bitcell
+XA0_7  BL0 BLB0 VSS VDD VSS bitcell
+XA0_8  BL0 BLB0 VSS VDD VSS bitcell
+XA0_9  BL0 BLB0 VSS VDD VSS bitcell
 XA0_10 BL0 BLB0 VSS VDD VSS bitcell
 XA0_11 BL0 BLB0 VSS VDD VSS bitcell
 XA0_12 BL0 BLB0 VSS VDD VSS bitcell
@@ -82,16 +90,16 @@ XA0_14 BL0 BLB0 VSS VDD VSS bitcell
 XA0_15 BL0 BLB0 VSS VDD VSS bitcell
 XCW0  BL0  VSS cparasitic c=8f  ; bit-line wire, 0.5 fF a cell
 XCWB0 BLB0 VSS cparasitic c=8f
-XA1_0 BL1 BLB1 VSS VDD VSS bitcell
-XA1_1 BL1 BLB1 VSS VDD VSS bitcell
-XA1_2 BL1 BLB1 VSS VDD VSS bitcell
-XA1_3 BL1 BLB1 VSS VDD VSS bitcell
-XA1_4 BL1 BLB1 VSS VDD VSS bitcell
-XA1_5 BL1 BLB1 VSS VDD VSS bitcell
-XA1_6 BL1 BLB1 VSS VDD VSS bitcell
-XA1_7 BL1 BLB1 VSS VDD VSS bitcell
-XA1_8 BL1 BLB1 VSS VDD VSS bitcell
-XA1_9 BL1 BLB1 VSS VDD VSS bitcell
+XA1_0  BL1 BLB1 VSS VDD VSS bitcell
+XA1_1  BL1 BLB1 VSS VDD VSS bitcell
+XA1_2  BL1 BLB1 VSS VDD VSS bitcell
+XA1_3  BL1 BLB1 VSS VDD VSS bitcell
+XA1_4  BL1 BLB1 VSS VDD VSS bitcell
+XA1_5  BL1 BLB1 VSS VDD VSS bitcell
+XA1_6  BL1 BLB1 VSS VDD VSS bitcell
+XA1_7  BL1 BLB1 VSS VDD VSS bitcell
+XA1_8  BL1 BLB1 VSS VDD VSS bitcell
+XA1_9  BL1 BLB1 VSS VDD VSS bitcell
 XA1_10 BL1 BLB1 VSS VDD VSS bitcell
 XA1_11 BL1 BLB1 VSS VDD VSS bitcell
 XA1_12 BL1 BLB1 VSS VDD VSS bitcell
@@ -100,6 +108,11 @@ XA1_14 BL1 BLB1 VSS VDD VSS bitcell
 XA1_15 BL1 BLB1 VSS VDD VSS bitcell
 XCW1  BL1  VSS cparasitic c=8f  ; bit-line wire, 0.5 fF a cell
 XCWB1 BLB1 VSS cparasitic c=8f
+
+* --------------------------------------------------------------------------------------------------
+* Stored data
+* --------------------------------------------------------------------------------------------------
+* Alternating by row
 .ic v(xa0_0.q)=0 v(xa0_0.qb)={vdd}
 .ic v(xa0_1.q)={vdd} v(xa0_1.qb)=0
 .ic v(xa0_2.q)=0 v(xa0_2.qb)={vdd}
@@ -133,6 +146,9 @@ XCWB1 BLB1 VSS cparasitic c=8f
 .ic v(xa1_14.q)=0 v(xa1_14.qb)={vdd}
 .ic v(xa1_15.q)={vdd} v(xa1_15.qb)=0
 
+* --------------------------------------------------------------------------------------------------
+* Search
+* --------------------------------------------------------------------------------------------------
 .save v(BL0) v(BLB0) v(SO) v(SOB) v(SAE)
 
 .control
@@ -148,7 +164,11 @@ let c_spl = 0
 let c_k = 0
 let c_bad = 0
 let c_res = 0
-* the bracket's ends must decide 0 and 1
+
+* Ends of the bracket
+* xs = -80 and +80 (about -86 and +86 mV of split at tt) must decide 0 and 1, each resolved to over
+* half of VDDP. Loop state lives in the const plot and each run's measures in its own fresh plot, so a
+* failed measure is an ngspice error, which voids the run, never an old value.
 let c_x = c_xlo
   setplot const
   alterparam xs = $&c_x
@@ -194,7 +214,8 @@ let c_x = c_xhi
 let c_dhi = c_dec
 let c_bad = c_bad + (c_res eq 0)
 let c_bad = c_bad + (c_dlo ne 0) + (c_dhi ne 1)
-* bisection
+
+* Bisection: 8 steps, 0.6 mV
 let c_k = 0
 while c_k lt 8
   let c_x = (c_xlo + c_xhi)/2
@@ -224,7 +245,8 @@ while c_k lt 8
   end
   let c_k = c_k + 1
 end
-* last run at the midpoint: its own measured split is the figure
+
+* Last run at the midpoint: its own measured split is the figure
 let c_x = (c_xlo + c_xhi)/2
   setplot const
   alterparam xs = $&c_x
@@ -245,7 +267,9 @@ let c_x = (c_xlo + c_xhi)/2
   let c_spl = $t_spl*1e3
   let c_dec = ($t_dec - $t_decb) gt 0
   let c_res = abs($t_dec - $t_decb) gt $t_vh
-* undecided ends: no figure, so the run fails
+
+* Offset: the split at which the amplifier balances, positive when it needs BL above BLB to read a 1
+* Undecided ends print no figure, so the run fails.
 echo "search bracket, requested mV: $&c_xlo to $&c_xhi"
 if c_bad ne 0
   echo "Error: the ends of the search range did not decide 0 and 1 (offset out of range or amplifier unresolved); no offset printed"

@@ -1,6 +1,6 @@
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
 # measure.py: figures of the macro benches from waveforms and schedules
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
 # Anything that cannot be measured raises MeasureError, which fails the run.
 from .schedule import WORD_BITS, column_of, row_of
 from .waves import MeasureError, average, crossing, extreme, value_at, vector
@@ -8,6 +8,9 @@ from .waves import MeasureError, average, crossing, extreme, value_at, vector
 UNDECIDED = 0.1   # a Q within 10 % of the supply of mid-rail counts as a wrong bit
 
 
+# --------------------------------------------------------------------------------------------------
+# Read data
+# --------------------------------------------------------------------------------------------------
 def bit_value(level, vdd):
     """1, 0, or None where the level is too near mid-rail to be a logic value."""
     if abs(level - vdd / 2) < UNDECIDED * vdd:
@@ -64,6 +67,9 @@ def latest_q_time(waves, schedule, vdd):
     return latest
 
 
+# --------------------------------------------------------------------------------------------------
+# Access and splits
+# --------------------------------------------------------------------------------------------------
 def clock_edge(waves, read, vdd, schedule):
     """The time at which the macro's own CLK pin crosses half the supply for this read's edge."""
     return crossing(waves, "clk", vdd / 2, True, read["edge_time"] - schedule["period"] / 4)
@@ -111,6 +117,9 @@ def held_bit_line_low(waves, read, vdd, schedule, prefix="xdut."):
     return min(lowest(waves, line, start, stop) for line in lines)
 
 
+# --------------------------------------------------------------------------------------------------
+# Wake and supply
+# --------------------------------------------------------------------------------------------------
 def wake_time(waves, schedule, vdd, release_index=0):
     """(t_wake, wrong): from the PD release to the time the first access after it is valid.
     The first access is valid at the last time any of its bits crossed half the supply between its edge

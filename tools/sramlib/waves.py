@@ -1,6 +1,6 @@
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
 # waves.py: ngspice wrdata files, their values and crossings
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
 # Anything but a single-scale file with a line of names is an error: a check that cannot read
 # its input fails.
 import bisect
@@ -11,6 +11,9 @@ class MeasureError(Exception):
     """The waveforms are missing, garbled, or do not hold what the measurement needs."""
 
 
+# --------------------------------------------------------------------------------------------------
+# Reading
+# --------------------------------------------------------------------------------------------------
 def read_wrdata(path):
     """{name: [values]} with the key 'time', from an ngspice wrdata file with a single scale."""
     try:
@@ -47,6 +50,9 @@ def _plain(name):
     return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
 
 
+# --------------------------------------------------------------------------------------------------
+# Values
+# --------------------------------------------------------------------------------------------------
 def vector(waves, name):
     try:
         return waves[name.lower()]
