@@ -6,7 +6,9 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generate check-generated layout test sim signoff regressions crossings clean
+.PHONY: all generate check-generated layout test sim signoff regressions crossings plots datasheet clean
+
+include flow/flow.mk
 
 all: test
 
@@ -23,6 +25,7 @@ check-generated:
 	$(PYTHON) tools/gen_array.py --check
 	$(PYTHON) tools/gen_top.py --check
 	$(PYTHON) tools/gen_stimulus.py --check
+	$(PYTHON) tools/model_check.py --check
 
 # --------------------------------------------------------------------------------------------------
 # Layout
@@ -43,7 +46,7 @@ sim: check-generated layout
 	signoff sim signoff/sram.toml full_array --corner tt
 
 # The whole sign-off, every configuration (minutes: run it in the background).
-signoff: check-generated layout
+signoff: check-generated layout seq-netlist
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # --------------------------------------------------------------------------------------------------
@@ -64,6 +67,16 @@ regressions: check-generated layout
 # specification's ranges, outside CI (about 45 minutes on three cores); writes doc/crossings.md, failures too.
 crossings: check-generated layout
 	$(PYTHON) tools/crossings.py
+
+# -----------------------------------------------------------------------------------------------------
+# Datasheet
+# -----------------------------------------------------------------------------------------------------
+# Both from a finished `signoff run` of each configuration, named by RUN
+plots:
+	$(PYTHON) tools/plots.py build/signoff/sram
+
+datasheet:
+	$(PYTHON) tools/datasheet.py --run "$(RUN)" build/signoff/sram build/signoff/slice
 
 # Everything built
 clean:

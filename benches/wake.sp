@@ -6,6 +6,7 @@
 * Cells and stimulus
 * --------------------------------------------------------------------------------------------------
 .include ../cells/sram_crit.sp
+.include ../cells/pwr_seq.sp
 .include stim/wake.inc
 
 * --------------------------------------------------------------------------------------------------
@@ -20,9 +21,12 @@ VMEAS   vbus    vddm    0
 VBENCH  vbench  0       {vdd}
 
 * --------------------------------------------------------------------------------------------------
-* Macro
+* Macro and its sequencer
 * --------------------------------------------------------------------------------------------------
 XDUT clk ce we a4 a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 pd wloff q7 q6 q5 q4 q3 q2 q1 q0 vddm 0 sram_crit
+
+* Routed sequencer on the macro's metered VDD: raw CLK reaches its clock gate alone
+XSEQ clk rst_n sleep ce pd wloff ready vddm 0 pwr_seq
 
 * --------------------------------------------------------------------------------------------------
 * Output loads
@@ -50,10 +54,10 @@ XCQ7 q7 0 cparasitic c=20f
 * --------------------------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vddm) v(xdut.xp.vddp)
+save v(clk) v(sleep) v(pd) v(wloff) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vddm) v(xdut.xp.vddp)
 tran 100p 210n
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vddm) v(xdut.xp.vddp)
+wrdata waves.txt v(clk) v(sleep) v(pd) v(wloff) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vddm) v(xdut.xp.vddp)
 .endc
 .end

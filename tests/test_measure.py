@@ -277,6 +277,33 @@ class Wake(unittest.TestCase):
         self.assertEqual(measure.wake_time(waves, schedule, VDD)[1], 1)
 
 
+class Sequencer(unittest.TestCase):
+    def make(self, pd_fall, ready_rise):
+        release = 2 * NS + LAUNCH
+        signals = {"clk": clock([1, 2, 3], 40 * NS),
+                   "pd": [(pd_fall - 50e-12, VDD), (pd_fall + 50e-12, 0.0)],
+                   "ready": [(ready_rise - 50e-12, 0.0), (ready_rise + 50e-12, VDD)]}
+        schedule = schedule_of([], releases=[release], first_access_edges=[3])
+        return waves_from(signals, 40 * NS), schedule, release
+
+    def test_known_delay_and_lead(self):
+        waves, schedule, release = self.make(2.45 * NS, 5.2 * NS)
+        pd_delay, ready_lead = measure.sequencer_timing(waves, schedule, VDD)
+        self.assertAlmostEqual(pd_delay, 2.45 * NS - release, delta=1e-13)
+        self.assertAlmostEqual(ready_lead, 3 * PERIOD - 5.2 * NS, delta=2e-12)
+
+    def test_ready_after_the_first_edge_fails(self):
+        waves, schedule, _ = self.make(2.45 * NS, 3 * PERIOD + 0.5 * NS)
+        with self.assertRaises(MeasureError):
+            measure.sequencer_timing(waves, schedule, VDD)
+
+    def test_pd_that_never_falls_fails(self):
+        waves, schedule, _ = self.make(2.45 * NS, 5.2 * NS)
+        waves["pd"] = [VDD] * len(waves["time"])
+        with self.assertRaises(MeasureError):
+            measure.sequencer_timing(waves, schedule, VDD)
+
+
 class Current(unittest.TestCase):
     def test_mean_current_and_sign(self):
         square = [(0.0, 1e-3), (5 * NS, 1e-3), (5 * NS + 1e-15, 0.0), (10 * NS, 0.0)]

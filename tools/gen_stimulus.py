@@ -91,7 +91,7 @@ def wake():
     output latches power up in."""
     def retained(row, column):
         return (row + column // 2) % 2
-    sequence = Sequence(asleep=True)
+    sequence = Sequence(asleep=True, sequencer=True)
     victim = CRIT_ROW_WORDS[1]
     sequence.sleep(3, held=(1, 1, victim, 0xFF ^ word_of(retained, victim)))
     words = CRIT_ROW_WORDS + CRIT_COLUMN_WORDS[:-1]
@@ -118,7 +118,7 @@ def power():
 
 def pd_current():
     """Power-down from the start with CLK running; the macro holds a checkerboard."""
-    sequence = Sequence(asleep=True)
+    sequence = Sequence(asleep=True, sequencer=True)
     sequence.ops += [{"ce": 0, "we": 0, "address": 0, "data": 0}] * 20
     sequence.marks["window"] = [Sequence.edge_time(10), Sequence.edge_time(20)]   # ten whole cycles
     write_files(sequence, STIM / "pd_current", "pd_current.inc: pd_current stimulus, sram256 asleep, CLK running",

@@ -64,7 +64,9 @@ def wake_figures(folder, vdd):
     waves, schedule = load("wake", folder)
     t_wake, wrong = measure.wake_time(waves, schedule, vdd)
     release = schedule["marks"]["releases"][0]
+    pd_delay, ready_lead = measure.sequencer_timing(waves, schedule, vdd)
     return {"t_wake_ns": t_wake * 1e9 if wrong == 0 else float("nan"), "wake_errors": wrong,
+            "pd_delay_ns": pd_delay * 1e9, "ready_lead_ns": ready_lead * 1e9,
             "vdd_min_v": measure.lowest(waves, "vddm", release, release + 20e-9),
             "vddp_95_ns": (crossing(waves, "xdut.xp.vddp", 0.95 * vdd, True, release) - release) * 1e9}
 
@@ -90,7 +92,8 @@ def pd_current_figures(folder, vdd):
     current = measure.mean_current(waves, "i(vmeas)", start, stop)
     tail = stop - (stop - start) / 10
     drift = value_at(waves, "xdut.xp.vddp", stop) - value_at(waves, "xdut.xp.vddp", tail)
-    return {"i_pd_ua": current * 1e6, "vddp_v": average(waves, "xdut.xp.vddp", start, stop),
+    return {"i_pd_ua": current * 1e6, "pd_min_v": measure.lowest(waves, "pd", start, stop),
+            "vddp_v": average(waves, "xdut.xp.vddp", start, stop),
             "vddp_drift_mv": drift * 1e3, "i_start_ua": value_at(waves, "i(vmeas)", 0.0) * 1e6}
 
 

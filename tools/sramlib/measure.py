@@ -146,6 +146,22 @@ def wake_time(waves, schedule, vdd, release_index=0):
     return valid - release, wrong
 
 
+def sequencer_timing(waves, schedule, vdd, release_index=0):
+    """(pd_delay, ready_lead) of a release through the sequencer: SLEEP's fall at its input to PD's fall,
+    and READY's rise to the CLK rise of the first access (positive when READY leads). A READY that rises
+    after that edge, or not at all, fails: the framer would take the read early."""
+    release = schedule["marks"]["releases"][release_index]
+    first_edge = schedule["marks"]["first_access_edges"][release_index]
+    pd_fall = crossing(waves, "pd", vdd / 2, False, release - schedule["launch"])
+    ready_rise = crossing(waves, "ready", vdd / 2, True, release - schedule["launch"])
+    if pd_fall is None or ready_rise is None:
+        raise MeasureError("PD did not fall or READY did not rise after the release")
+    edge = crossing(waves, "clk", vdd / 2, True, first_edge * schedule["period"] - schedule["period"] / 4)
+    if edge is None or ready_rise > edge:
+        raise MeasureError("READY rose after the first access edge, or that edge is not in the waveforms")
+    return pd_fall - release, edge - ready_rise
+
+
 def lowest(waves, name, start, stop):
     return extreme(waves, name, start, stop, lowest=True)
 
@@ -160,4 +176,4 @@ def mean_current(waves, current, start, stop):
     return mean
 
 
-__all__ = ["bit_errors", "latest_q_time", "worst_access", "signed_split", "held_bit_line_low", "wake_time", "lowest", "mean_current", "vector"]
+__all__ = ["bit_errors", "latest_q_time", "worst_access", "signed_split", "held_bit_line_low", "wake_time", "sequencer_timing", "lowest", "mean_current", "vector"]

@@ -14,6 +14,7 @@ LAUNCH             = 0.15e-9
 EDGE               = 100e-12
 DRIVER_OHMS        = 1e3       # between kit buf_2 (1.5 kohm) and buf_4 (0.8 kohm), Liberty delay slopes, typical
 PIN_WIRE_FARADS    = 5e-15     # framer's cell to the macro's pin
+RESET_RELEASE      = 2e-9      # RST_N of the sequencer rises in the first CLK low phase
 SAMPLE_BEFORE_NEXT = 0.3e-9    # Q of a read at edge n is compared 0.3 ns before edge n+1
 WORD_BITS          = 8
 ADDRESS_BITS       = 5
@@ -34,9 +35,11 @@ def column_of(address, bit):
 class Sequence:
     """A list of operations, one a CLK edge, and the power-down events between them."""
 
-    def __init__(self, asleep=False):
-        self.ops    = []       # index n-1 holds the inputs taken at edge n
-        self.asleep = asleep   # start in power-down (PD=1, WLOFF=1: the sequencer's reset state)
+    def __init__(self, asleep=False, sequencer=False):
+        self.ops       = []          # index n-1 holds the inputs taken at edge n
+        self.asleep    = asleep      # start in power-down (PD=1, WLOFF=1: the sequencer's reset state)
+        self.sequencer = sequencer   # PD and WLOFF from pwr_seq, driven by SLEEP and RST_N
+        self.sleep_in  = []          # (time, level 0/1) changes of SLEEP after the start
         self.pd     = []       # (time, level 0/1) changes of PD after the start
         self.wloff  = []       # likewise for WLOFF
         self.reads  = []       # dicts: edge, address, expect, mask, pattern
@@ -75,6 +78,7 @@ class Sequence:
         if not self.asleep or self.pd:
             self.idle()
             entry = self.edge_time(self.edges) + PERIOD / 2 + 1e-9     # CLK low, after an idle edge
+            self.sleep_in.append((self.edge_time(self.edges) + LAUNCH, 1))
             self.wloff.append((entry, 1))
             self.pd.append((entry + PERIOD, 1))
             hold_cycles += 1
@@ -83,6 +87,7 @@ class Sequence:
                             {"ce": 0, "we": 0, "address": 0, "data": 0})
         release = self.edge_time(self.edges) + LAUNCH
         self.pd.append((release, 0))
+        self.sleep_in.append((release, 0))
         self.wloff.append((self.edge_time(self.edges) + PERIOD / 2 + 0.1e-9, 0))
         self.marks.setdefault("releases", []).append(release)
         self.marks.setdefault("first_access_edges", []).append(self.edges + 1)
@@ -136,12 +141,18 @@ class Sequence:
                      f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})")
         for name, values in signals.items():
             lines += self._wrap(f"VS{name.upper()} src_{name} 0 PWL(", self._pwl(values))
-        lines += self._wrap("VSPD src_pd 0 PWL(", self._pwl_events(self.pd, int(self.asleep)))
-        lines += self._wrap("VSWLOFF src_wloff 0 PWL(", self._pwl_events(self.wloff, int(self.asleep)))
+        if self.sequencer:
+            controls = ["sleep", "rst_n"]
+            lines += self._wrap("VSSLEEP src_sleep 0 PWL(", self._pwl_events(self.sleep_in, int(self.asleep)))
+            lines += self._wrap("VSRST_N src_rst_n 0 PWL(", self._pwl_events([(RESET_RELEASE, 1)]))
+        else:
+            controls = ["pd", "wloff"]
+            lines += self._wrap("VSPD src_pd 0 PWL(", self._pwl_events(self.pd, int(self.asleep)))
+            lines += self._wrap("VSWLOFF src_wloff 0 PWL(", self._pwl_events(self.wloff, int(self.asleep)))
         # Not a kit buffer: ngspice stopped with "Timestep too small" at the internal node of a kit
         # buffer on CLK while it sat still (doc/design-notes.md, section 5).
         lines.append("\n* Framer's driver resistance and pin wire")
-        for name in ["clk", *signals, "pd", "wloff"]:
+        for name in ["clk", *signals, *controls]:
             lines.append(f"XRD_{name.upper():<6} src_{name:<6} {name:<6} Rparasitic r={DRIVER_OHMS:g}")
             lines.append(f"XCW_{name.upper():<6} {name:<6} 0 cparasitic c={PIN_WIRE_FARADS * 1e15:g}f")
         return "\n".join(lines) + "\n"
@@ -164,7 +175,8 @@ class Sequence:
                       sample_time=self.edge_time(read["edge"] + 1) - SAMPLE_BEFORE_NEXT)
                  for read in self.reads]
         return {"period": PERIOD, "launch": LAUNCH, "edges": self.edges, "stop": self.stop_time(), "asleep": self.asleep,
-                "reads": reads, "pd": self.pd, "wloff": self.wloff, "marks": self.marks}
+                "reads": reads, "pd": self.pd, "wloff": self.wloff, "sleep": self.sleep_in,
+                "sequencer": self.sequencer, "marks": self.marks}
 
 
 # --------------------------------------------------------------------------------------------------

@@ -1,0 +1,44 @@
+# ================================================================================================
+# test_seq_reset.py: the reset test fails on an unknown output
+# ================================================================================================
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from test_seq_bench import run_sim  # noqa: E402
+
+
+class SeqReset(unittest.TestCase):
+
+    def test_the_sequencer_resets_clean(self):
+        code, figures, said = run_sim("seq_reset")
+        self.assertEqual(code, 0, said)
+        self.assertEqual(figures["unknown_outputs"], 0)
+        self.assertEqual(figures["reset_state_errors"], 0)
+        self.assertGreaterEqual(figures["resets"], 40)
+
+    def test_an_unreset_flop_leaves_an_unknown_output(self):
+        code, figures, said = run_sim("seq_reset", "--rtl", "tests/cases/seq_reset_pd_unknown.sv")
+        self.assertEqual(code, 0, said)
+        self.assertGreater(figures["unknown_outputs"], 0)
+
+    def test_an_undriven_output_counts(self):
+        code, figures, said = run_sim("seq_reset", "--rtl", "tests/cases/seq_ready_undriven.sv")
+        self.assertEqual(code, 0, said)
+        self.assertGreater(figures["unknown_outputs"], 0)
+
+    def test_a_wrong_reset_state_counts(self):
+        code, figures, said = run_sim("seq_reset", "--rtl", "tests/cases/seq_reset_awake.sv")
+        self.assertEqual(code, 0, said)
+        self.assertEqual(figures["unknown_outputs"], 0)
+        self.assertGreater(figures["reset_state_errors"], 0)
+
+    def test_a_reset_bench_without_its_figure_fails(self):
+        code, figures, said = run_sim("seq_reset", "--bench", "tests/cases/seq_reset_silent.sv")
+        self.assertNotEqual(code, 0)
+        self.assertIn("no `unknown_outputs = N` line", said)
+
+
+if __name__ == "__main__":
+    unittest.main()

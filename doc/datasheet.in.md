@@ -1,0 +1,228 @@
+# sram256: 256-bit SRAM macro with power-down retention, IHP SG13G2
+
+## 1. Description
+sram256 is a synchronous single-port SRAM of 32 words of 8 bits on the sg13_lv devices of IHP SG13G2,
+for the lookup and descriptor tables of an optical-link framer. It runs at 100 MHz from a single supply
+of 1.08 to 1.32 V over -40 to 105 C. Its 16 x 16 array of 6T cells is read through a 2:1 column select
+and a multi-point sense amplifier (MPSA) in each of its eight bit slices: the sources of the MPSA's
+cross-coupled PMOS pair sit on the selected data lines, so its outputs split before sense enable.
+
+Between bursts the macro removes its periphery rail VDDP through a PMOS header, keeps its data in the
+array on VDD, and wakes within a clock cycle and an access. The power-down sequencer `pwr_seq`, a
+block of 16 kit standard cells on VDD, turns the framer's SLEEP request into the macro's PD and WLOFF
+and gives READY.
+
+All figures in this datasheet come from {{run}}, unless a figure names another run. In those runs the
+sense slice is its netlist extracted from its layout (capacitance only), the sequencer is its routed
+netlist with extracted wire loads, and every other block is its transistor schematic with junction
+areas and estimated wire loads; sign-off's own tables call such a mixed netlist "schematic". The model
+figures of section 8 come from the timed model fed by block runs at the same corner.
+
+## 2. Pins
+The macro's pins are these, in the order of its SPICE subcircuit `sram256`.
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | clock, 100 MHz, 50 % duty; keeps running in power-down |
+| CE | input | access enable, taken at CLK rise |
+| WE | input | 1 write, 0 read, taken at CLK rise |
+| A4..A0 | input | word address, taken at CLK rise; A4..A1 select the row, A0 the column of each pair |
+| D7..D0 | input | write data, taken at CLK rise |
+| PD | input | 1 removes the periphery rail VDDP; from the sequencer |
+| WLOFF | input | 1 clamps the word lines to VSS and holds the periphery's clock low; from the sequencer |
+| Q7..Q0 | output | read data, valid an access time after CLK rise and held until the next read; 0 in power-down |
+| VDD | supply | the only supply: array, header, clamps, clock gate, isolation and the sequencer |
+| VSS | ground | never gated |
+
+The sequencer `pwr_seq` has these pins.
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | the framer's clock; it drives one OR2 input of the sequencer and nothing else |
+| RST_N | input | asynchronous reset, low active; sets PD=1, WLOFF=1, READY=0 |
+| SLEEP | input | 1 asks for power-down; launched by the framer just after a CLK rise |
+| CE | input | the macro's CE; power-down is entered only in a cycle with CE=0 |
+| PD, WLOFF | output | to the macro's pins of the same names |
+| READY | output | 1 when the macro takes accesses |
+
+## 3. Operation
+
+### 3.1 Read and write
+The macro takes CE, WE, A and D at each CLK rise in edge-triggered flops. CE=1 with WE=0 is a read,
+CE=1 with WE=1 a write, and CE=0 does nothing. While CLK is low the bit lines, the data lines and the
+MPSA's outputs are precharged. After a CLK rise the control chain releases the precharge of the
+selected column, raises the word line and, in a read, raises sense enable SAE a fixed delay later; the
+strobe SAS then sets the output latch, and Q follows through the isolation gate. The word line of a read
+ends a fixed delay after SAE, and that of a write is self-timed for the weakest write. Q holds its value
+until the next read.
+
+### 3.2 Power-down and wake-up
+With SLEEP high in a cycle with CE=0, the sequencer raises WLOFF at the next CLK fall and drops READY
+with it; PD rises at the following CLK fall and the sequencer then holds its own clock high, so that
+nothing but one OR2 input switches on CLK while the macro sleeps. The array keeps its data on VDD, the
+word lines are clamped, and Q is 0.
+
+When SLEEP falls, just after a CLK rise k, PD falls at once and the header restores VDDP. WLOFF falls and
+READY rises at the next CLK fall. The framer presents its first access from SLEEP's fall and holds it;
+the macro takes it at CLK rise k+1. A reset (RST_N low) puts the sequencer in power-down at once.
+
+### 3.3 Timing diagram
+The diagram shows a release from power-down and the first read after it.
+
+```
+            k                   k+1                 k+2
+CLK    _____/''''''''''\________/''''''''''\________/''''''''
+SLEEP  ''''''\____________________________________________________
+PD     ''''''''\__________________________________________________     falls with SLEEP
+VDDP   ________/''''''''''''''''''''''''''''''''''''''''''''''''''     restored through the header
+WLOFF  '''''''''''''''''''''''\___________________________________     next CLK fall
+READY  _______________________/'''''''''''''''''''''''''''''''''''
+CE, A  ======X first read, held =====X next ================
+Q      0 0 0 X X X X X X X X X X X X X X X X X X X X===valid=======   t_access after k+1
+```
+
+## 4. Timing rules
+The framer keeps these rules; the timed model marks Q unknown when one is broken (section 8). Setup and
+hold are those of the input flops behind the clock gate, at the macro's pins, from the model check's
+block runs at each corner.
+
+| rule | tt | ss_hot | ss_cold | ff_hot | sf_cold |
+|---|---|---|---|---|---|
+| setup of CE, WE, A, D before CLK rise, ns | {{fig model_check.setup_ns tt .3f}} | {{fig model_check.setup_ns ss_hot .3f}} | {{fig model_check.setup_ns ss_cold .3f}} | {{fig model_check.setup_ns ff_hot .3f}} | {{fig model_check.setup_ns sf_cold .3f}} |
+| hold of CE, WE, A, D after CLK rise, ns | {{fig model_check.hold_ns tt .3f}} | {{fig model_check.hold_ns ss_hot .3f}} | {{fig model_check.hold_ns ss_cold .3f}} | {{fig model_check.hold_ns ff_hot .3f}} | {{fig model_check.hold_ns sf_cold .3f}} |
+| access, CLK rise to Q, ns (transistors) | {{row access tt .3f}} | {{row access ss_hot .3f}} | {{row access ss_cold .3f}} | {{row access ff_hot .3f}} | {{row access sf_cold .3f}} |
+| wake, SLEEP fall to the first correct read, ns | {{row wake tt .2f}} | {{row wake ss_hot .2f}} | {{row wake ss_cold .2f}} | {{row wake ff_hot .2f}} | {{row wake sf_cold .2f}} |
+| VDDP at 95 % after the release, ns | {{fig wake.vddp_95_ns tt .2f}} | {{fig wake.vddp_95_ns ss_hot .2f}} | {{fig wake.vddp_95_ns ss_cold .2f}} | {{fig wake.vddp_95_ns ff_hot .2f}} | {{fig wake.vddp_95_ns sf_cold .2f}} |
+| READY high before the first read's CLK rise, ns | {{fig wake.ready_lead_ns tt .2f}} | {{fig wake.ready_lead_ns ss_hot .2f}} | {{fig wake.ready_lead_ns ss_cold .2f}} | {{fig wake.ready_lead_ns ff_hot .2f}} | {{fig wake.ready_lead_ns sf_cold .2f}} |
+
+The rules themselves are these.
+- CE, WE, A and D are launched by the framer's flops on CLK rise, at least the hold time after it, and
+  settle the setup time before the next rise. The benches launch them 0.15 ns after CLK rise.
+- An access is taken only at a CLK rise with READY high.
+- WLOFF changes only while CLK is low, PD rises only with WLOFF high, and WLOFF falls only once VDDP has
+  recovered; the sequencer keeps all three.
+- SLEEP is launched just after a CLK rise. Power-down entry waits for a cycle with CE=0.
+- Q is not valid from PD's fall until an access time after the first read: the output latch comes up
+  with its rail, and Q may pulse high for about a nanosecond after the release.
+- RST_N is asserted while CLK is low, or in power-down. Asserted while CLK is high in an access, it
+  raises WLOFF at once and cuts that access short.
+
+## 5. Characteristics
+Every row of the specification is listed with its figure at each corner it is judged at. The corners
+are tt (1.20 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C) and
+sf_cold (1.08 V, -40 C), with the kit's worst-case passives at the slow and skewed corners and its
+best-case passives at the fast one.
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| full_array_errors, whole array, bits | 0 | {{row full_array_errors tt .0f}} | | | | |
+| full_array_bits, bits read | at least 512 | {{row full_array_bits tt .0f}} | | | | |
+| checkerboard_errors, critical row and column, bits | 0 | {{row checkerboard_errors tt .0f}} | {{row checkerboard_errors ss_hot .0f}} | {{row checkerboard_errors ss_cold .0f}} | {{row checkerboard_errors ff_hot .0f}} | {{row checkerboard_errors sf_cold .0f}} |
+| checkerboard_bits, bits read | at least 62 | {{row checkerboard_bits tt .0f}} | {{row checkerboard_bits ss_hot .0f}} | {{row checkerboard_bits ss_cold .0f}} | {{row checkerboard_bits ff_hot .0f}} | {{row checkerboard_bits sf_cold .0f}} |
+| checkerboard_mismatch, worst of 10 seeds, bits | 0 | {{row checkerboard_mismatch tt .0f}} | | | | |
+| access, ns | at most 4.0 | {{row access tt .3f}} | {{row access ss_hot .3f}} | {{row access ss_cold .3f}} | {{row access ff_hot .3f}} | {{row access sf_cold .3f}} |
+| access_typical (stretch), ns | at most 2.5 | {{row access_typical tt .3f}} | | | | |
+| bl_split at SAE, signed, mV | at least 72 | {{row bl_split tt .1f}} | {{row bl_split ss_hot .1f}} | {{row bl_split ss_cold .1f}} | {{row bl_split ff_hot .1f}} | {{row bl_split sf_cold .1f}} |
+| sa_offset, sigma of 40 seeds, mV | at most 12 | {{row sa_offset tt .2f}} | | | | |
+| wake, ns | at most 20 | {{row wake tt .2f}} | {{row wake ss_hot .2f}} | {{row wake ss_cold .2f}} | {{row wake ff_hot .2f}} | {{row wake sf_cold .2f}} |
+| wake_fast (stretch), ns | at most 5 | {{row wake_fast tt .2f}} | {{row wake_fast ss_hot .2f}} | {{row wake_fast ss_cold .2f}} | {{row wake_fast ff_hot .2f}} | {{row wake_fast sf_cold .2f}} |
+| pd_current, whole macro and sequencer, uA | at most 2 | | | | {{row pd_current ff_hot .3f}} | |
+| read_power, a read every cycle, mW | at most 0.5 | {{row read_power tt .3f}} | | | | |
+| model_access, model against transistors, % | at most 10 | {{row model_access tt .2f}} | {{row model_access ss_hot .2f}} | {{row model_access ss_cold .2f}} | {{row model_access ff_hot .2f}} | {{row model_access sf_cold .2f}} |
+| seq_bench, failed checks | 0 | {{row seq_bench tt .0f}} | | | | |
+| seq_reset, unknown outputs | 0 | {{row seq_reset tt .0f}} | | | | |
+| seq_route, routing violations | 0 | {{row seq_route tt .0f}} | | | | |
+| seq_setup_slow, ns | at least 0 | {{row seq_setup_slow tt .3f}} | | | | |
+| seq_hold_slow, ns | at least 0 | {{row seq_hold_slow tt .3f}} | | | | |
+| seq_setup_fast, ns | at least 0 | {{row seq_setup_fast tt .3f}} | | | | |
+| seq_hold_fast, ns | at least 0 | {{row seq_hold_fast tt .3f}} | | | | |
+
+The sequencer's slacks come from OpenSTA on its routed database with its extracted parasitics, at the
+kit's slow and fast Liberty corners with a 5 % derate; its rows take no analog corner. The project's own
+rows, which guard the sense amplifier's technique, the held bit lines and the model, read as follows.
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| mpsa_early_split, SO-SOB just before SAE, mV | at least 36 | {{row mpsa_early_split tt .1f}} | {{row mpsa_early_split ss_hot .1f}} | {{row mpsa_early_split ss_cold .1f}} | {{row mpsa_early_split ff_hot .1f}} | {{row mpsa_early_split sf_cold .1f}} |
+| mpsa_early_split_ratio, SO split over DL split | at least 0.5 | {{row mpsa_early_split_ratio tt .3f}} | {{row mpsa_early_split_ratio ss_hot .3f}} | {{row mpsa_early_split_ratio ss_cold .3f}} | {{row mpsa_early_split_ratio ff_hot .3f}} | {{row mpsa_early_split_ratio sf_cold .3f}} |
+| bl_held_min, held bit lines in a read, % of VDD | at least 60 | {{row bl_held_min tt .1f}} | {{row bl_held_min ss_hot .1f}} | {{row bl_held_min ss_cold .1f}} | {{row bl_held_min ff_hot .1f}} | {{row bl_held_min sf_cold .1f}} |
+| wake_retained_errors, bits | 0 | {{row wake_retained_errors tt .0f}} | {{row wake_retained_errors ss_hot .0f}} | {{row wake_retained_errors ss_cold .0f}} | {{row wake_retained_errors ff_hot .0f}} | {{row wake_retained_errors sf_cold .0f}} |
+| model_access_time, the model's access, ns | at most 4.0 | {{row model_access_time tt .3f}} | {{row model_access_time ss_hot .3f}} | {{row model_access_time ss_cold .3f}} | {{row model_access_time ff_hot .3f}} | {{row model_access_time sf_cold .3f}} |
+| model_split, the model's split at SAE, mV | at least 72 | {{row model_split tt .1f}} | {{row model_split ss_hot .1f}} | {{row model_split ss_cold .1f}} | {{row model_split ff_hot .1f}} | {{row model_split sf_cold .1f}} |
+| model_rail_recovery, ns | at most 4.85 | {{row model_rail_recovery tt .2f}} | {{row model_rail_recovery ss_hot .2f}} | {{row model_rail_recovery ss_cold .2f}} | {{row model_rail_recovery ff_hot .2f}} | {{row model_rail_recovery sf_cold .2f}} |
+| seq_sleep_current, sequencer asleep, CLK running, uA | at most 0.3 | {{row seq_sleep_current tt .4f}} | {{row seq_sleep_current ss_hot .4f}} | {{row seq_sleep_current ss_cold .4f}} | {{row seq_sleep_current ff_hot .4f}} | {{row seq_sleep_current sf_cold .4f}} |
+| slice_so_over_dl, drawn slice alone | at least 0.5 | {{row slice_so_over_dl tt .3f}} | {{row slice_so_over_dl ss_hot .3f}} | {{row slice_so_over_dl ss_cold .3f}} | {{row slice_so_over_dl ff_hot .3f}} | {{row slice_so_over_dl sf_cold .3f}} |
+
+## 6. Margins
+The margins below are the distance from each binding row's worst corner to its limit.
+
+| row | worst corner | margin |
+|---|---|---|
+| access | {{worst access max}} | {{margin access max 4.0 .3f}} ns |
+| bl_split | {{worst bl_split min}} | {{margin bl_split min 72 .1f}} mV |
+| sa_offset | tt | {{margin sa_offset max 12 .2f}} mV |
+| wake | {{worst wake max}} | {{margin wake max 20 .2f}} ns |
+| pd_current | ff_hot | {{margin pd_current max 2 .3f}} uA |
+| read_power | tt | {{margin read_power max 0.5 .3f}} mW |
+| model_access | {{worst model_access max}} | {{margin model_access max 10 .2f}} % |
+| seq_hold_fast, the tightest slack | fast Liberty corner | {{margin seq_hold_fast min 0 .3f}} ns |
+
+The specification's goal for the split, the worst split at SAE over the offset's sigma, must be at
+least 6; it is the figure split_over_sigma of the sign-off report.
+
+## 7. What is not met
+Two stretch rows and two of the project's own known-answer rows are not met; none of the
+specification's binding rows is open.
+- wake_fast (stretch, at most 5 ns): the first read after a release is taken at the next CLK rise, so
+  release to data is a clock period and an access (section 4).
+- The offset search's known-answer decks (own rows, +20 and -20 mV input offsets, 18.5 to 21.5 mV and
+  -21.5 to -18.5 mV): they read {{row sa_offset_kat_pos tt .2f}} and {{row sa_offset_kat_neg tt .2f}} mV at tt. The drawn slice balances
+  about 15 mV off zero without mismatch, which shifts both answers; their difference, the goal
+  sa_offset_kat_span, is met. The cause of that offset is not analysed.
+- The plan's CI budget of 30 minutes is not met; it is a budget of the project, not of the macro.
+
+## 8. The timed model
+`model/sram256.sv` is a SystemVerilog model of the macro with the same pins and a real output, IDD_UA,
+for the supply current in power-down. Its access time is the sum of the stages that time the read:
+clock gate, CLKP to SAE through the control chain, SAE to the strobe, the latch, and the isolation gate
+with the output load. The bit-line split at SAE is a condition (at least 72 mV, else Q unknown), since
+SAE comes from the inverter chain and not from the split. Its wake-up is the rail's recovery through the
+header and the clock that follows. It marks Q unknown when a rule of section 4 is broken. Its parameters
+are set per corner by `tools/model_check.py` from block runs of the clock gate, control, decoder, a bit
+cell, the extracted slice, the output latch and the isolation gate, with VDDP fed through the header.
+
+The model's access against a short transistor run of the read path reads as follows.
+
+| figure | tt | ss_hot | ss_cold | ff_hot | sf_cold |
+|---|---|---|---|---|---|
+| model access, ns | {{fig model_check.model_access_ns tt .3f}} | {{fig model_check.model_access_ns ss_hot .3f}} | {{fig model_check.model_access_ns ss_cold .3f}} | {{fig model_check.model_access_ns ff_hot .3f}} | {{fig model_check.model_access_ns sf_cold .3f}} |
+| transistors' access (short cut), ns | {{fig model_check.cut_access_ns tt .3f}} | {{fig model_check.cut_access_ns ss_hot .3f}} | {{fig model_check.cut_access_ns ss_cold .3f}} | {{fig model_check.cut_access_ns ff_hot .3f}} | {{fig model_check.cut_access_ns sf_cold .3f}} |
+| error, % | {{fig model_check.access_err_pct tt .2f}} | {{fig model_check.access_err_pct ss_hot .2f}} | {{fig model_check.access_err_pct ss_cold .2f}} | {{fig model_check.access_err_pct ff_hot .2f}} | {{fig model_check.access_err_pct sf_cold .2f}} |
+| power-down current parameter, uA | {{fig model_check.pd_current_ua tt .3f}} | {{fig model_check.pd_current_ua ss_hot .3f}} | {{fig model_check.pd_current_ua ss_cold .3f}} | {{fig model_check.pd_current_ua ff_hot .3f}} | {{fig model_check.pd_current_ua sf_cold .3f}} |
+
+## 9. Not applicable
+The macro has no linear feedback amplifier and no self-biased block, so it has no stability or start-up
+rows. It has no bias current, no reference and no resistor in its signal path.
+
+## 10. Plots
+The plots are made by `tools/plots.py` (`make plots`) from the same runs.
+
+Read access over the corners:
+
+![access over the corners](access_corners.png)
+
+A read of a 1 from the farthest cell at tt, with the bit lines, SAE and the MPSA's outputs:
+
+![read waveforms](read_waveforms.png)
+
+Wake-up through the sequencer at ss_hot:
+
+![wake-up](wake_waveform.png)
+
+The sense amplifier's offset over 40 mismatch samples at tt:
+
+![offset histogram](offset_histogram.png)
+
+The drawn sense slice (23.00 x 23.88 um):
+
+![sense slice layout](sense_slice_layout.png)
