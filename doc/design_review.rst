@@ -15,8 +15,9 @@ run. *Medium* means a figure that reads wrong or a margin that is not shown. *Lo
 cost that is out of place.
 
 Run E is the ``signoff run`` of every configuration inside ``.ci/run`` on a clean clone of
-2026-12-24, started 18:48 UTC (its figures are in ``README.md``, section 4). The sign-off figures named here
-are those of run E unless another run is named; "schematic" and "extracted" say where each comes from.
+2026-12-24, started 18:48 UTC; run G is the same on the clone of 22:23 UTC, the first with the model and
+the sequencer, and its figures are in ``doc/datasheet.md``. The sign-off figures named here are those of
+run E unless another run is named; "schematic" and "extracted" say where each comes from.
 
 2. Findings of the plan's review
 ================================
@@ -66,7 +67,7 @@ The first table holds the nine findings of the first round.
      - low
      - ``crit_path`` reads each word once and runs its two patterns as two decks side by side; every
        bench's CPU time is recorded (``doc/design-notes.md``, section 5).
-     - Run E's wall and CPU time, in ``doc/design-notes.md``, section 6: 43.4 minutes and 315 CPU
+     - Run E's wall and CPU time, in ``doc/design-notes.md``, section 7: 43.4 minutes and 315 CPU
        minutes (run F, 19:49 UTC: 46.5 and 338), over the 30 minute aim (open, ``signoff/pending``, ``budget:ci_time``).
    * - R6
      - The header leaks, and a short power-down bench reads before VDDP settles.
@@ -78,23 +79,27 @@ The first table holds the nine findings of the first round.
      - The framer's clock keeps running in power-down; clocked current is unbudgeted.
      - high
      - ``pd_current`` runs with CLK toggling at 100 MHz; the periphery's clock is gated by WLOFF.
-     - ``pd_current`` at ff_hot. The sequencer's share waits for the sequencer (``signoff/pending``,
-       ``sequencer``).
+     - ``pd_current`` at ff_hot with the routed sequencer asleep on the metered VDD and CLK running
+       (run G); own row ``seq_sleep_current`` (at most 0.3 uA) on the sequencer alone at five corners.
    * - R8
      - Wake-up: a word-line pulse over retained data when the rail returns during CLK high, and a
        cycle lost to an edge-sampled release.
      - high
      - Clock gate on VDD, WLOFF changes only in CLK low, PD falls with the release, first read at
-       the next CLK rise.
-     - ``wake`` from a collapsed VDDP with a write of inverted data presented while asleep, at five
-       corners: ``t_wake_ns`` and ``wake_retained_errors``.
+       the next CLK rise; ``rtl/pwr_seq.sv`` keeps that order.
+     - ``wake`` from a collapsed VDDP with a write of inverted data presented while asleep, measured from
+       SLEEP's fall through the routed sequencer, at five corners: ``t_wake_ns``,
+       ``wake_retained_errors``, ``pd_delay_ns`` and ``ready_lead_ns``.
    * - R9
      - The macro's timing rules are checked nowhere.
      - medium
-     - Setup and hold of the input flop measured (``benches/blocks/flop_own.sp``); the model that
-       marks broken rules waits.
-     - ``flop_own`` at the locked corners and the crossings (``doc/crossings.md``); the model's bench
-       is pending (``signoff/pending``, ``model``).
+     - The timed model (``model/sram256.sv``) marks Q and the affected words unknown on a broken setup
+       or hold, an access while not ready, WLOFF moving in CLK high, PD rising with WLOFF low, and a
+       release with WLOFF falling before the rail has recovered; setup and hold at the pins come from
+       ``model_check``'s flop run at each corner and are in the datasheet.
+     - ``tests/test_model_check.py`` runs each broken rule (``tests/cases/model_*.txt``);
+       ``seq_bench`` with seven misordered patches of the sequencer that must fail it
+       (``tests/test_seq_bench.py``); ``seq_reset`` (reset in and out of every state).
 
 3. Findings of the interface review
 ===================================
@@ -118,8 +123,9 @@ The second table holds the five cases found between the parts of the interface.
    * - S2
      - ``pd_current`` leaves out the sequencer.
      - medium
-     - None yet: the sequencer is not built.
-     - Pending (``signoff/pending``, ``sequencer``).
+     - The routed sequencer (``cells/pwr_seq.sp``) sits on the metered VDD in ``pd_current`` and
+       ``wake``.
+     - ``pd_current`` at ff_hot (run G).
    * - S3
      - The MPSA outputs cannot split before SAE when the transfer devices sit on PRED_N.
      - high
@@ -128,8 +134,9 @@ The second table holds the five cases found between the parts of the interface.
    * - S4
      - Sleep entry cannot see accesses, so a write can be lost.
      - high
-     - None yet: the rule (the sequencer takes CE) is written in the pending entry.
-     - Pending (``signoff/pending``, ``sequencer``).
+     - The sequencer takes CE and raises WLOFF only at a CLK fall with SLEEP=1 and CE=0.
+     - ``seq_bench`` asks for sleep during accesses; the patch ``tests/cases/seq_entry_ignores_ce.patch``
+       must fail it.
    * - S5
      - ``sram_crit`` reaches only part of the critical row and column; repeated reads inflate the count.
      - high
@@ -153,13 +160,19 @@ The third table holds the five findings of the second round of the plan's review
    * - L1
      - A sequencer clock gate on raw CLK costs more than the power-down budget leaves.
      - high
-     - None yet: the sequencer is not built; its clocking rule is in the pending entry.
-     - Pending (``signoff/pending``, ``sequencer``).
+     - Raw CLK drives one input of a hand-placed ``sg13g2_or2_1``, whose other input (asleep and SLEEP)
+       holds the gated clock high while asleep; the flow removes the clock tree of its three flops and
+       ``tools/seq_flow.py`` fails if anything else sits on raw CLK.
+     - Own rows ``seq_sleep_current`` and ``seq_clock_energy`` (``seq_sleep`` at five corners);
+       ``pd_current`` and ``wake`` with the sequencer (run G).
    * - L2
      - A model built on the bit-line split does not time the read.
      - medium
-     - None yet: the model is not built.
-     - Pending (``signoff/pending``, ``model``).
+     - Access in the model is clock gate + CLKP to SAE + SAE to strobe + latch + isolation, each from a
+       block run at the corner through the header with the extracted slice; the split at SAE is a
+       condition (own row ``model_split``).
+     - ``model_access`` at five corners (``model_check``); fault ``iso_pullup_minimum`` moves the
+       model's access and is caught by ``model_access_time``.
    * - L3
      - The planted MPSA fault stops testing anything once the slice is drawn.
      - high
@@ -169,7 +182,7 @@ The third table holds the five findings of the second round of the plan's review
    * - L4
      - CI cannot reach 30 minutes with ``crit_path`` at 8 minutes a run.
      - medium
-     - ``crit_path`` cut (C2); CPU table in ``doc/design-notes.md``, section 6.
+     - ``crit_path`` cut (C2); CPU table in ``doc/design-notes.md``, section 7.
      - Run E: about 8.5 CPU minutes a ``crit_path`` run, over the 5 minute budget (open,
        ``signoff/pending``, ``budget:crit_path_run``).
    * - L5
@@ -208,7 +221,7 @@ The last table holds the repairs that the review of the first cut asked for.
      - medium
      - ``crit_path`` reads each word once (``full_array`` reads every word twice), runs its two
        patterns as two decks side by side, and lets the error control pick the step.
-     - Run E; ``doc/design-notes.md``, section 6.
+     - Run E; ``doc/design-notes.md``, section 7.
    * - C3
      - ``wake`` started from a failed operating point (singular matrix, gmin stepping).
      - medium

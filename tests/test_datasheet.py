@@ -12,7 +12,10 @@ import datasheet  # noqa: E402
 VALUES = ("row,where,value,unit,netlist\n"
           "access,tt,1.87642,ns,schematic\n"
           "access,ss_hot,3.11004,ns,schematic\n"
-          'sa_offset,"tt, sigma of 40 samples",6.0812,mV,schematic\n')
+          'sa_offset,"tt, sigma of 40 samples",6.0812,mV,schematic\n'
+          "checkerboard_mismatch,tt sample 1,0.0,bits,schematic\n"
+          "checkerboard_mismatch,tt sample 2,3.0,bits,schematic\n"
+          "checkerboard_mismatch,tt sample 3,1.0,bits,schematic\n")
 
 
 def run_folder(root, values=VALUES, log=None):
@@ -66,6 +69,31 @@ class Fields(unittest.TestCase):
         splits = {("bl_split", "tt"): 600.0, ("bl_split", "sf_cold"): 470.0}
         self.assertEqual(datasheet.fill("{{margin bl_split min 72 .0f}} {{worst bl_split min}}", splits, [], "r"),
                          "398 sf_cold")
+
+    def test_largest_sample(self):
+        with tempfile.TemporaryDirectory() as root:
+            folder = run_folder(root)
+            text = datasheet.fill("{{largest checkerboard_mismatch tt .0f}}", datasheet.read_values([folder]),
+                                  [folder], "run X")
+        self.assertEqual(text, "3")
+
+    def test_post_script_log(self):
+        with tempfile.TemporaryDirectory() as root:
+            folder = run_folder(root, log="no figure here\n")
+            (folder / "spec" / "model_check" / "tt" / "post.log").write_text("vddp_95_ns = 1.207\n")
+            text = datasheet.fill("{{fig model_check.vddp_95_ns tt .2f}}", {}, [folder], "run X")
+        self.assertEqual(text, "1.21")
+
+    def test_goal_from_the_report(self):
+        with tempfile.TemporaryDirectory() as root:
+            folder = run_folder(root)
+            (folder / "report.json").write_text('{"figures": {"split_over_sigma": 78.385, "spec.access": 3.1}}')
+            self.assertEqual(datasheet.fill("{{goal split_over_sigma .1f}}", {}, [folder], "r"), "78.4")
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.fill("{{goal sa_offset_kat_span .1f}}", {}, [folder], "r")
+            (folder / "report.json").write_text("not json")
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.fill("{{goal split_over_sigma .1f}}", {}, [folder], "r")
 
     def test_missing_row_fails(self):
         with tempfile.TemporaryDirectory() as root:

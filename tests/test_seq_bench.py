@@ -1,6 +1,7 @@
 # ================================================================================================
 # test_seq_bench.py: the sequencer's logic bench catches misordered sequences
 # ================================================================================================
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -9,14 +10,24 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Sequencer variants with a deliberate ordering or gating bug (tests/cases/NAME.sv)
+# Patches of rtl/pwr_seq.sv with a deliberate ordering or gating bug (tests/cases/NAME.patch)
 MISORDERED = ["seq_pd_with_wloff", "seq_wloff_at_rise", "seq_pd_held_to_fall", "seq_entry_ignores_ce",
               "seq_clock_not_held", "seq_wake_late", "seq_reset_awake"]
 
 
-def run_sim(bench, *options):
+def run_sim(bench, *options, patch=None):
+    """The bench's exit code, figures and messages; with `patch`, on a patched copy of the sequencer."""
     with tempfile.TemporaryDirectory() as folder:
-        done = subprocess.run([sys.executable, "tools/seq_sim.py", bench, "--dir", folder, *options],
+        if patch is not None:
+            copy = Path(folder) / "copy"
+            (copy / "rtl").mkdir(parents=True)
+            shutil.copy(ROOT / "rtl" / "pwr_seq.sv", copy / "rtl" / "pwr_seq.sv")
+            with open(ROOT / "tests" / "cases" / f"{patch}.patch") as handle:
+                subprocess.run(["patch", "-p1", "-s", "-d", str(copy)], stdin=handle, check=True)
+            options = ("--rtl", str(copy / "rtl" / "pwr_seq.sv"), *options)
+        run = Path(folder) / "run"
+        run.mkdir()
+        done = subprocess.run([sys.executable, "tools/seq_sim.py", bench, "--dir", str(run), *options],
                               cwd=ROOT, capture_output=True, text=True, timeout=300)
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     return done.returncode, {name: int(value) for name, value in figures.items()}, done.stderr
@@ -34,7 +45,7 @@ class SeqBench(unittest.TestCase):
     def test_each_misordered_sequencer_fails(self):
         for variant in MISORDERED:
             with self.subTest(variant=variant):
-                code, figures, said = run_sim("seq_bench", "--rtl", f"tests/cases/{variant}.sv")
+                code, figures, said = run_sim("seq_bench", patch=variant)
                 self.assertEqual(code, 0, said)
                 self.assertGreater(figures["failures"], 0)
 

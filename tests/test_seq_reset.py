@@ -19,17 +19,17 @@ class SeqReset(unittest.TestCase):
         self.assertGreaterEqual(figures["resets"], 40)
 
     def test_an_unreset_flop_leaves_an_unknown_output(self):
-        code, figures, said = run_sim("seq_reset", "--rtl", "tests/cases/seq_reset_pd_unknown.sv")
+        code, figures, said = run_sim("seq_reset", patch="seq_reset_pd_unknown")
         self.assertEqual(code, 0, said)
         self.assertGreater(figures["unknown_outputs"], 0)
 
     def test_an_undriven_output_counts(self):
-        code, figures, said = run_sim("seq_reset", "--rtl", "tests/cases/seq_ready_undriven.sv")
+        code, figures, said = run_sim("seq_reset", patch="seq_ready_undriven")
         self.assertEqual(code, 0, said)
         self.assertGreater(figures["unknown_outputs"], 0)
 
     def test_a_wrong_reset_state_counts(self):
-        code, figures, said = run_sim("seq_reset", "--rtl", "tests/cases/seq_reset_awake.sv")
+        code, figures, said = run_sim("seq_reset", patch="seq_reset_awake")
         self.assertEqual(code, 0, said)
         self.assertEqual(figures["unknown_outputs"], 0)
         self.assertGreater(figures["reset_state_errors"], 0)

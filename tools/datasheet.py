@@ -4,6 +4,7 @@
 # =====================================================================================================
 import argparse
 import csv
+import json
 import re
 import sys
 from pathlib import Path
@@ -13,8 +14,9 @@ TEMPLATE = ROOT / "doc" / "datasheet.in.md"
 OUTPUT   = ROOT / "doc" / "datasheet.md"
 
 # {{row NAME WHERE FORMAT}}, {{fig BENCH.FIGURE CORNER FORMAT}}, {{margin NAME max|min LIMIT FORMAT}},
-# {{worst NAME max|min}} (the corner of the worst value), {{run}}
-FIELD = re.compile(r"\{\{\s*(row|fig|margin|worst|run)\b([^}]*)\}\}")
+# {{worst NAME max|min}} (the corner of the worst value), {{largest NAME CORNER FORMAT}} (the largest of
+# a row's mismatch samples), {{goal NAME FORMAT}} (a goal's figure in report.json), {{run}}
+FIELD = re.compile(r"\{\{\s*(row|fig|margin|worst|largest|goal|run)\b([^}]*)\}\}")
 
 
 class DatasheetError(Exception):
@@ -35,25 +37,33 @@ def read_values(folders):
             raise DatasheetError(f"cannot read {path}: {error}") from None
         for line in lines:
             try:
-                values[(line["row"], line["where"].split(",")[0].strip())] = float(line["value"])
-            except (KeyError, TypeError, ValueError):
+                value = float(line["value"])
+                where = line["where"].split(",")[0].strip()
+                row = line["row"]
+            except (KeyError, TypeError, ValueError, AttributeError):
                 raise DatasheetError(f"{path}: unreadable line {line}") from None
+            # a mismatch sample, 'tt sample 3', is kept under its corner's list of samples
+            corner, _, sample = where.partition(" sample ")
+            if sample:
+                values.setdefault((row, corner, "samples"), []).append(value)
+            else:
+                values[(row, where)] = value
     return values
 
 
 def printed_figure(folders, bench, figure, corner):
-    """A figure that a bench printed once, as 'name = number', in its log at the corner."""
+    """A figure that a bench printed once, as 'name = number', in its logs at the corner."""
     pattern = re.compile(rf"(?m)^\s*{re.escape(figure)}\s*=\s*(\S+)\s*$")
     for folder in folders:
-        # a deck's figures are in run.log, a command bench's in command.log
-        logs = [Path(folder) / "spec" / bench / corner / name for name in ("run.log", "command.log")]
-        found_logs = [log for log in logs if log.exists()]
-        if not found_logs:
+        # a deck prints into run.log, its post script into post.log, a command bench into command.log
+        place = Path(folder) / "spec" / bench / corner
+        logs = [place / name for name in ("run.log", "post.log", "command.log") if (place / name).exists()]
+        if not logs:
             continue
-        log = found_logs[0]
-        found = pattern.findall(log.read_text())
+        found = [value for log in logs for value in pattern.findall(log.read_text())]
         if len(found) != 1:
-            raise DatasheetError(f"{log} prints {figure} {len(found)} times")
+            raise DatasheetError(f"the logs of {bench} at {corner} in {folder} print {figure} {len(found)} times")
+        log = place
         try:
             return float(found[0])
         except ValueError:
@@ -67,7 +77,7 @@ def worst_field(kind, words, values):
     if (kind == "worst" and len(words) != 2) or (kind == "margin" and len(words) != 4) or words[1] not in ("max", "min"):
         raise DatasheetError(f"field {kind} {' '.join(words)} needs a row, max or min" +
                              (", a limit and a format" if kind == "margin" else ""))
-    found = {where: value for (row, where), value in values.items() if row == words[0]}
+    found = {key[1]: value for key, value in values.items() if len(key) == 2 and key[0] == words[0]}
     if not found:
         raise DatasheetError(f"no value of row {words[0]}")
     pick = max if words[1] == "max" else min
@@ -82,6 +92,24 @@ def worst_field(kind, words, values):
     return format(margin, words[3])
 
 
+def goal_figure(folders, name):
+    """A goal's figure, from the first run whose report.json holds it."""
+    for folder in folders:
+        path = Path(folder) / "report.json"
+        if not path.exists():
+            continue
+        try:
+            figures = json.loads(path.read_text())["figures"]
+        except (ValueError, KeyError, TypeError):
+            raise DatasheetError(f"{path} holds no figures") from None
+        if name in figures:
+            try:
+                return float(figures[name])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}: {name} = {figures[name]} is not a number") from None
+    raise DatasheetError(f"no report.json in {', '.join(map(str, folders))} holds the goal {name}")
+
+
 def fill(text, values, folders, run):
     def field(match):
         kind, words = match.group(1), match.group(2).split()
@@ -89,6 +117,10 @@ def fill(text, values, folders, run):
             return run
         if kind in ("margin", "worst"):
             return worst_field(kind, words, values)
+        if kind == "goal":
+            if len(words) != 2:
+                raise DatasheetError(f"field {match.group(0)} needs a goal and a format")
+            return format(goal_figure(folders, words[0]), words[1])
         if len(words) != 3:
             raise DatasheetError(f"field {match.group(0)} needs a name, a corner and a format")
         name, where, form = words
@@ -96,6 +128,10 @@ def fill(text, values, folders, run):
             if (name, where) not in values:
                 raise DatasheetError(f"no value of row {name} at {where}")
             value = values[(name, where)]
+        elif kind == "largest":
+            if (name, where, "samples") not in values:
+                raise DatasheetError(f"no samples of row {name} at {where}")
+            value = max(values[(name, where, "samples")])
         else:
             bench, _, figure = name.partition(".")
             value = printed_figure(folders, bench, figure, where)

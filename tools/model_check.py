@@ -22,6 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from sramlib import measure  # noqa: E402
 from sramlib.schedule import EDGE, LAUNCH, PERIOD, Sequence, initial_conditions, write_files  # noqa: E402
 from sramlib.waves import MeasureError, average, crossing, read_wrdata, value_at  # noqa: E402
+from sramlib.runs import environment  # noqa: E402
 
 ROOT    = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "model"
@@ -208,13 +209,6 @@ def harness_events(schedule, sequence, words):
 # ------------------------------------------------------------------------------------------------
 # Decks and runs
 # ------------------------------------------------------------------------------------------------
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set: run this through signoff")
-    return value
-
-
 def deck(template):
     """The template with signoff's header and netlist first and its includes made absolute."""
     path = BENCHES / template

@@ -3,7 +3,6 @@
 # split_bench.py: command bench running one deck's parts side by side
 # ==================================================================================================
 # Usage: python3 tools/split_bench.py BENCH TEMPLATE PARTS   (run by signoff, from the project's root)
-import os
 import re
 import subprocess
 import sys
@@ -12,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from post import checkerboard_figures, supply  # noqa: E402
 from sramlib.waves import MeasureError  # noqa: E402
+from sramlib.runs import environment  # noqa: E402
 
 ROOT  = Path(__file__).resolve().parent.parent
 ERROR = re.compile(r"(?im)^(error|.*timestep too small|.*simulation\(s\) aborted)")
@@ -21,13 +21,6 @@ STOP  = re.compile(r"(?im)timestep too small")   # retried once, see main()
 # ------------------------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------------------------
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set: run this through signoff")
-    return value
-
-
 def capped(text):
     """The deck with its transient's largest step cut from 100 ps to 50 ps."""
     capped_text, count = re.subn(r"(?m)^tran (\S+) (\S+) 0 100p$", r"tran \1 \2 0 50p", text)

@@ -82,16 +82,15 @@ Q      0 0 0 X X X X X X X X X X X X X X X X X X X X===valid=======   t_access a
 ```
 
 ## 4. Timing rules
-The framer keeps these rules; the timed model marks Q unknown when one is broken (section 8). Setup and
-hold are those of the input flops behind the clock gate, at the macro's pins, from the model check's
-block runs at each corner.
+The framer keeps these rules; the timed model marks Q unknown when one is broken (section 8). Access and
+wake are rows of the specification, in section 5. Setup and hold are those of the input flops behind the
+clock gate, at the macro's pins, from the model check's block runs at each corner; the rail's recovery
+and READY's lead come from the wake bench, through the routed sequencer.
 
 | rule | tt | ss_hot | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|
 | setup of CE, WE, A, D before CLK rise, ns | {{fig model_check.setup_ns tt .3f}} | {{fig model_check.setup_ns ss_hot .3f}} | {{fig model_check.setup_ns ss_cold .3f}} | {{fig model_check.setup_ns ff_hot .3f}} | {{fig model_check.setup_ns sf_cold .3f}} |
 | hold of CE, WE, A, D after CLK rise, ns | {{fig model_check.hold_ns tt .3f}} | {{fig model_check.hold_ns ss_hot .3f}} | {{fig model_check.hold_ns ss_cold .3f}} | {{fig model_check.hold_ns ff_hot .3f}} | {{fig model_check.hold_ns sf_cold .3f}} |
-| access, CLK rise to Q, ns (transistors) | {{row access tt .3f}} | {{row access ss_hot .3f}} | {{row access ss_cold .3f}} | {{row access ff_hot .3f}} | {{row access sf_cold .3f}} |
-| wake, SLEEP fall to the first correct read, ns | {{row wake tt .2f}} | {{row wake ss_hot .2f}} | {{row wake ss_cold .2f}} | {{row wake ff_hot .2f}} | {{row wake sf_cold .2f}} |
 | VDDP at 95 % after the release, ns | {{fig wake.vddp_95_ns tt .2f}} | {{fig wake.vddp_95_ns ss_hot .2f}} | {{fig wake.vddp_95_ns ss_cold .2f}} | {{fig wake.vddp_95_ns ff_hot .2f}} | {{fig wake.vddp_95_ns sf_cold .2f}} |
 | READY high before the first read's CLK rise, ns | {{fig wake.ready_lead_ns tt .2f}} | {{fig wake.ready_lead_ns ss_hot .2f}} | {{fig wake.ready_lead_ns ss_cold .2f}} | {{fig wake.ready_lead_ns ff_hot .2f}} | {{fig wake.ready_lead_ns sf_cold .2f}} |
 
@@ -119,7 +118,7 @@ best-case passives at the fast one.
 | full_array_bits, bits read | at least 512 | {{row full_array_bits tt .0f}} | | | | |
 | checkerboard_errors, critical row and column, bits | 0 | {{row checkerboard_errors tt .0f}} | {{row checkerboard_errors ss_hot .0f}} | {{row checkerboard_errors ss_cold .0f}} | {{row checkerboard_errors ff_hot .0f}} | {{row checkerboard_errors sf_cold .0f}} |
 | checkerboard_bits, bits read | at least 62 | {{row checkerboard_bits tt .0f}} | {{row checkerboard_bits ss_hot .0f}} | {{row checkerboard_bits ss_cold .0f}} | {{row checkerboard_bits ff_hot .0f}} | {{row checkerboard_bits sf_cold .0f}} |
-| checkerboard_mismatch, worst of 10 seeds, bits | 0 | {{row checkerboard_mismatch tt .0f}} | | | | |
+| checkerboard_mismatch, worst of 10 seeds, bits | 0 | {{largest checkerboard_mismatch tt .0f}} | | | | |
 | access, ns | at most 4.0 | {{row access tt .3f}} | {{row access ss_hot .3f}} | {{row access ss_cold .3f}} | {{row access ff_hot .3f}} | {{row access sf_cold .3f}} |
 | access_typical (stretch), ns | at most 2.5 | {{row access_typical tt .3f}} | | | | |
 | bl_split at SAE, signed, mV | at least 72 | {{row bl_split tt .1f}} | {{row bl_split ss_hot .1f}} | {{row bl_split ss_cold .1f}} | {{row bl_split ff_hot .1f}} | {{row bl_split sf_cold .1f}} |
@@ -147,10 +146,9 @@ rows, which guard the sense amplifier's technique, the held bit lines and the mo
 | mpsa_early_split_ratio, SO split over DL split | at least 0.5 | {{row mpsa_early_split_ratio tt .3f}} | {{row mpsa_early_split_ratio ss_hot .3f}} | {{row mpsa_early_split_ratio ss_cold .3f}} | {{row mpsa_early_split_ratio ff_hot .3f}} | {{row mpsa_early_split_ratio sf_cold .3f}} |
 | bl_held_min, held bit lines in a read, % of VDD | at least 60 | {{row bl_held_min tt .1f}} | {{row bl_held_min ss_hot .1f}} | {{row bl_held_min ss_cold .1f}} | {{row bl_held_min ff_hot .1f}} | {{row bl_held_min sf_cold .1f}} |
 | wake_retained_errors, bits | 0 | {{row wake_retained_errors tt .0f}} | {{row wake_retained_errors ss_hot .0f}} | {{row wake_retained_errors ss_cold .0f}} | {{row wake_retained_errors ff_hot .0f}} | {{row wake_retained_errors sf_cold .0f}} |
-| model_access_time, the model's access, ns | at most 4.0 | {{row model_access_time tt .3f}} | {{row model_access_time ss_hot .3f}} | {{row model_access_time ss_cold .3f}} | {{row model_access_time ff_hot .3f}} | {{row model_access_time sf_cold .3f}} |
 | model_split, the model's split at SAE, mV | at least 72 | {{row model_split tt .1f}} | {{row model_split ss_hot .1f}} | {{row model_split ss_cold .1f}} | {{row model_split ff_hot .1f}} | {{row model_split sf_cold .1f}} |
 | model_rail_recovery, ns | at most 4.85 | {{row model_rail_recovery tt .2f}} | {{row model_rail_recovery ss_hot .2f}} | {{row model_rail_recovery ss_cold .2f}} | {{row model_rail_recovery ff_hot .2f}} | {{row model_rail_recovery sf_cold .2f}} |
-| seq_sleep_current, sequencer asleep, CLK running, uA | at most 0.3 | {{row seq_sleep_current tt .4f}} | {{row seq_sleep_current ss_hot .4f}} | {{row seq_sleep_current ss_cold .4f}} | {{row seq_sleep_current ff_hot .4f}} | {{row seq_sleep_current sf_cold .4f}} |
+| seq_sleep_current, sequencer asleep, CLK running, uA | at most 0.3 | | | | {{row seq_sleep_current ff_hot .4f}} | |
 | slice_so_over_dl, drawn slice alone | at least 0.5 | {{row slice_so_over_dl tt .3f}} | {{row slice_so_over_dl ss_hot .3f}} | {{row slice_so_over_dl ss_cold .3f}} | {{row slice_so_over_dl ff_hot .3f}} | {{row slice_so_over_dl sf_cold .3f}} |
 
 ## 6. Margins
@@ -168,37 +166,38 @@ The margins below are the distance from each binding row's worst corner to its l
 | seq_hold_fast, the tightest slack | fast Liberty corner | {{margin seq_hold_fast min 0 .3f}} ns |
 
 The specification's goal for the split, the worst split at SAE over the offset's sigma, must be at
-least 6; it is the figure split_over_sigma of the sign-off report.
+least 6; it reads {{goal split_over_sigma .1f}}.
 
 ## 7. What is not met
-Two stretch rows and two of the project's own known-answer rows are not met; none of the
+One stretch row and two of the project's own known-answer rows are not met; none of the
 specification's binding rows is open.
 - wake_fast (stretch, at most 5 ns): the first read after a release is taken at the next CLK rise, so
   release to data is a clock period and an access (section 4).
 - The offset search's known-answer decks (own rows, +20 and -20 mV input offsets, 18.5 to 21.5 mV and
   -21.5 to -18.5 mV): they read {{row sa_offset_kat_pos tt .2f}} and {{row sa_offset_kat_neg tt .2f}} mV at tt. The drawn slice balances
   about 15 mV off zero without mismatch, which shifts both answers; their difference, the goal
-  sa_offset_kat_span, is met. The cause of that offset is not analysed.
+  sa_offset_kat_span (38.5 to 41.5 mV), reads {{goal sa_offset_kat_span .2f}} mV. The cause of that offset is not analysed.
 - The plan's CI budget of 30 minutes is not met; it is a budget of the project, not of the macro.
 
 ## 8. The timed model
 `model/sram256.sv` is a SystemVerilog model of the macro with the same pins and a real output, IDD_UA,
-for the supply current in power-down. Its access time is the sum of the stages that time the read:
-clock gate, CLKP to SAE through the control chain, SAE to the strobe, the latch, and the isolation gate
-with the output load. The bit-line split at SAE is a condition (at least 72 mV, else Q unknown), since
+for the macro's supply current in power-down (the sequencer's is not in it; it reads NaN while awake).
+Its access time is the sum of the stages that time the read: clock gate, CLKP to SAE through the
+control chain, SAE to the strobe, the latch, and the isolation gate with the output load. The bit-line split at SAE is a condition (at least 72 mV, else Q unknown), since
 SAE comes from the inverter chain and not from the split. Its wake-up is the rail's recovery through the
 header and the clock that follows. It marks Q unknown when a rule of section 4 is broken. Its parameters
 are set per corner by `tools/model_check.py` from block runs of the clock gate, control, decoder, a bit
 cell, the extracted slice, the output latch and the isolation gate, with VDDP fed through the header.
 
-The model's access against a short transistor run of the read path reads as follows.
+The model's access against a short transistor run of the read path reads as follows; their difference
+is the row model_access of section 5, and the model's access is held to 4.0 ns by the project's own row
+model_access_time.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|
 | model access, ns | {{fig model_check.model_access_ns tt .3f}} | {{fig model_check.model_access_ns ss_hot .3f}} | {{fig model_check.model_access_ns ss_cold .3f}} | {{fig model_check.model_access_ns ff_hot .3f}} | {{fig model_check.model_access_ns sf_cold .3f}} |
 | transistors' access (short cut), ns | {{fig model_check.cut_access_ns tt .3f}} | {{fig model_check.cut_access_ns ss_hot .3f}} | {{fig model_check.cut_access_ns ss_cold .3f}} | {{fig model_check.cut_access_ns ff_hot .3f}} | {{fig model_check.cut_access_ns sf_cold .3f}} |
-| error, % | {{fig model_check.access_err_pct tt .2f}} | {{fig model_check.access_err_pct ss_hot .2f}} | {{fig model_check.access_err_pct ss_cold .2f}} | {{fig model_check.access_err_pct ff_hot .2f}} | {{fig model_check.access_err_pct sf_cold .2f}} |
-| power-down current parameter, uA | {{fig model_check.pd_current_ua tt .3f}} | {{fig model_check.pd_current_ua ss_hot .3f}} | {{fig model_check.pd_current_ua ss_cold .3f}} | {{fig model_check.pd_current_ua ff_hot .3f}} | {{fig model_check.pd_current_ua sf_cold .3f}} |
+| power-down current of the macro alone, VDDP at 0 V, uA | {{fig model_check.pd_current_ua tt .3f}} | {{fig model_check.pd_current_ua ss_hot .3f}} | {{fig model_check.pd_current_ua ss_cold .3f}} | {{fig model_check.pd_current_ua ff_hot .3f}} | {{fig model_check.pd_current_ua sf_cold .3f}} |
 
 ## 9. Not applicable
 The macro has no linear feedback amplifier and no self-biased block, so it has no stability or start-up

@@ -108,7 +108,39 @@ layout and the other blocks as schematics.
   kept, `tests/cases/sa_offset_undecided.sp`, ties SO to SOB so that nothing decides; its test
   (`tests/test_offset_search.py`) fails if an offset is printed.
 
-## 6. Run time and CPU
+## 6. The timed model and the sequencer
+- **The first model read 7 to 9 % fast at tt.** Its read-path block run held one bit with estimated
+  loads, where SAE rose in 120 ps; in the short transistor cut of `sram_crit` it rose in 280 ps, loaded by
+  all eight slices. Fix: the read-path run of `model_check` holds the eight slices, latches and isolation
+  gates, the 15 flops, the decoder and row 15 of the array (about 65 % of the cut's devices), fed through
+  the header; the model then tracks the cut within 1.5 % at every corner (`signoff sim ... model_check`,
+  2026-12-24).
+- **A planted slip must move a figure far enough to be seen.** The isolation NOR's pull-up pair at a
+  tenth of its width (0.30 um) moved the model's access at ss_hot only to 3.85 ns, inside its 4.0 ns row;
+  left at the kit's minimum (0.15 um) it reads 4.25 ns against the cut's 4.22 ns, and the fault
+  `iso_pullup_minimum` is caught by `model_access_time` at ss_hot and ss_cold.
+- **The sequencer's clock tree cost a third of its power-down share.** The stock flow gave 24 cells, with
+  a clock tree and input buffers, and the routed sequencer asleep took 0.370 uA at ff_hot with CLK running
+  (`seq_sleep`). Fix: `flow/post_cts.tcl` removes the tree's buffers (three flops need none) and the
+  inputs stay unbuffered: 16 cells and 0.276 uA, under the 0.3 uA share with little margin.
+- **The stock power grid did not fit.** Its rings need a core at least 54 um wide; `flow/pdn.tcl` draws
+  Metal1 rails and Metal4 straps instead.
+- **OpenSTA's gating check on the clock gate judges nothing.** It pairs the wrong edge of the OR2's
+  inputs and reports a hold slack of 10.31 ns. By construction `hold` (asleep and SLEEP) changes only
+  while CLK is high, 0.16 ns or more after its rise at the fast corner, where the OR2's output is high
+  whichever input moves.
+- **`wake` stopped at sf_cold once the sequencer was in it.** ngspice ended with "Timestep too small"
+  at the macro's CLK pin at 201.6 ns (run G, the `.ci/run` on a clean clone started 22:23 UTC), the
+  Newton failure of section 5, now in a deck that had run through at every corner without the
+  sequencer. The deck's largest step was 100 ps, its tstep. Fix: a 50 ps largest step in `wake.sp`, the
+  setting with which the split benches rerun a stopped part; the deck then ran through at all five
+  corners (`signoff sim`, 23:15 to 23:30 UTC), for about 20 % more time a run.
+- **Q pulses after a release.** In `wake`, Q0 rose to about 0.75 V for about a nanosecond after PD fell
+  (tt, 22:08 UTC): the isolation NOR passes QIB as soon as PD falls, while the output latch is still
+  coming up with VDDP. Not fixed: Q is defined only from an access time after the first read, which the
+  datasheet states as a rule; isolating Q on WLOFF in place of PD would hold it until the rail is up.
+
+## 7. Run time and CPU
 The table gives each bench's runs in run E, the `.ci/run` on a clean clone of 2026-12-24 started 18:48
 UTC, from the stamps of each run's files. signoff ran eight jobs at once and the command benches start
 two or four ngspice processes each, so up to 18 processes shared the 8 cores and the wall times below
@@ -125,7 +157,11 @@ are longer than a run alone; the sum of a bench's process times overstates its C
 | pd_current | 1 | 1.8 min | 1.8 min |
 | slice.toml, every check and both faults | 1 | 0.4 min | about 1 min |
 
-The whole `.ci/run` took 43.4 min of wall time and 315 min of CPU (user time of the run), against the
+Run G, the first `.ci/run` on a clean clone with the model and the sequencer (22:23 UTC), took
+53.3 min of wall time and 368 min of CPU. The new benches cost little: `model_check` about 2 CPU-min a
+corner (five corners, and five again for its fault), `seq_flow` about 1 CPU-min (and once more for `make
+seq-netlist`), `seq_sleep` about 13 s a corner and the logic benches seconds; the three faults of
+`sram.toml` took 377 s of wall time together. Run E's whole `.ci/run` took 43.4 min of wall time and 315 min of CPU (user time of the run), against the
 30 minute aim and the 200 CPU-minute budget for a 2-core machine. Alone at tt a `crit_path` deck of 36
 edges takes about 4 min (both decks of a run side by side: 6.2 min of wall time, 12.2 min of CPU with
 other runs sharing the machine, 16:51 UTC), so a run costs about 8.5 min of CPU against the plan's
