@@ -135,6 +135,10 @@ layout and the other blocks as schematics.
   sequencer. The deck's largest step was 100 ps, its tstep. Fix: a 50 ps largest step in `wake.sp`, the
   setting with which the split benches rerun a stopped part; the deck then ran through at all five
   corners (`signoff sim`, 23:15 to 23:30 UTC), for about 20 % more time a run.
+- **`full_array` ran out of its 40 minutes.** In run G its four decks took 37.9 min side by side; in
+  run H (the `.ci/run` on a clean clone started 23:27 UTC, the same commit but for the wake deck's step)
+  they were still running at 40 min, with the other benches sharing the 8 cores, and sign-off failed the
+  bench. Fix: the bench's time-out is 60 minutes; the decks are unchanged.
 - **Q pulses after a release.** In `wake`, Q0 rose to about 0.75 V for about a nanosecond after PD fell
   (tt, 22:08 UTC): the isolation NOR passes QIB as soon as PD falls, while the output latch is still
   coming up with VDDP. Not fixed: Q is defined only from an access time after the first read, which the
