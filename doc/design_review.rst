@@ -249,7 +249,9 @@ The last table holds the repairs that the review of the first cut asked for.
      - The functional benches keep a 100 ps largest step.
      - ``make crossings``: ``crit_path`` at all eight crossings, 0 errors (``doc/crossings.md``).
    * - C8
-     - The drawn slice balances at -15.4 mV without mismatch, so the known-answer offset decks miss.
+     - The drawn slice balanced at -15.4 mV without mismatch, so the known-answer offset decks missed.
      - medium
-     - None yet: the cause is not analysed; the worst split at SAE is 14 times offset plus 3 sigma.
-     - Listed misses ``sa_offset_kat_pos`` and ``sa_offset_kat_neg``; goal ``sa_offset_kat_span``.
+     - Fixed: X and XB drawn alike (one track span, the input pair's drains inward, SO and SOB on
+       adjacent slots away from the pair); -1.1 to -1.5 mV over the corners (``doc/design-notes.md``,
+       section 4).
+     - Rows ``sa_offset_kat_pos`` and ``sa_offset_kat_neg`` at tt; goal ``sa_offset_kat_span``.

@@ -95,13 +95,15 @@ R3 = [  # PMOS of the amplifier, on VDD
     ("TAP_R3B",    "tap", 0,    0,    1, ["VDD"],               None),
 ]
 R4 = [  # NMOS of the amplifier: tail, input pair A B B A between dummies, latch over the latch PMOS
+    # The pair's drains face inward, so each X and XB strip has one T strip and one strip of the
+    # other side beside it, and the dummies' VSS strips face T only.
     ("TAP_R4A",    "tap", 0,    0,    1, ["VSS"],               None),
     ("XSA.XNT",    "n",   3.00, 0.13, 2, ["VSS", "T", "VSS"],   "SAE"),
     ("DUMMY_L",    "n",   1.50, 0.30, 1, ["VSS", "VSS"],        "VSS"),
-    ("XSA.XNI_A",  "n",   1.50, 0.30, 1, ["X", "T"],            "DLB"),
-    ("XSA.XNIB_A", "n",   1.50, 0.30, 1, ["T", "XB"],           "DL"),
-    ("XSA.XNIB_B", "n",   1.50, 0.30, 1, ["XB", "T"],           "DL"),
-    ("XSA.XNI_B",  "n",   1.50, 0.30, 1, ["T", "X"],            "DLB"),
+    ("XSA.XNI_A",  "n",   1.50, 0.30, 1, ["T", "X"],            "DLB"),
+    ("XSA.XNIB_A", "n",   1.50, 0.30, 1, ["XB", "T"],           "DL"),
+    ("XSA.XNIB_B", "n",   1.50, 0.30, 1, ["T", "XB"],           "DL"),
+    ("XSA.XNI_B",  "n",   1.50, 0.30, 1, ["X", "T"],            "DLB"),
     ("DUMMY_R",    "n",   1.50, 0.30, 1, ["VSS", "VSS"],        "VSS"),
     ("XSA.XNC",    "n",   1.50, 0.30, 1, ["X", "SO@0.30"],      "=latch"),
     ("TAP_R4B",    "tap", 0,    0,    1, ["VSS"],               None),
@@ -118,13 +120,20 @@ R4 = [  # NMOS of the amplifier: tail, input pair A B B A between dummies, latch
 # Empty slots keep DL and DLB apart and off the bit lines (S12) and the latch's gate contacts clear
 # (M). "VDDP~2" is a second VDDP track in S12, joined by the VDDP link, so the supply stubs of R1 and
 # R2 do not cross the column-select stubs.
+# The order of M sets the amplifier's offset without mismatch: a fraction of a femtofarad more on X
+# than on XB, or from XB to SOB than from X to SO, moves it by several millivolts. This order, with X
+# and XB over one span, gave -1.1 mV at tt on the extracted slice; the first order (SO with T, SOB
+# with VSS, X below XB, drains outward) gave -15.4 mV (doc/design-notes.md, section 4).
 CHANNELS = {
     "G1":  [["SEL1_N", "D"], ["SEL0_N"], ["DLB"], ["PRED_N"], ["DL"]],
     "S12": [["VDDP"], ["VDD", "DN"], ["DLB"], [], ["DL"], [], ["BL0"], ["BLB0"], ["BLB1"], ["BL1"], ["NA", "NB"], ["VSS", "VDDP~2"]],
     "G23": [["SEL1", "PRE0_N"], ["SEL0", "PRE1_N"], ["D"], ["WDEN", "DN"], [], ["VDD"], ["SAE"], ["PRED_N"]],
-    "M":   [["DL"], ["DLB"], [], ["SO", "T"], [], ["SOB", "VSS"], [], ["X"], ["XB"]],
+    "M":   [["DL"], ["DLB"], [], ["T"], ["SOB"], ["SO"], [], ["VSS"], [], ["X"], ["XB"]],
     "G4":  [["DLB", "SAE"], ["VSS"], ["DL"]],
 }
+
+# Nets of a group get tracks over one common span: the amplifier's internal nodes see equal wire.
+MATCHED = {"M": [("X", "XB")]}
 
 # --------------------------------------------------------------------------------------------------
 # Build
@@ -408,7 +417,9 @@ for (channel, net), xs in track_x.items():
 
 TRACKS = {}
 for (channel, net), xs in track_x.items():
-    x1, x2 = min(xs) - 0.20, max(xs) + 0.20
+    group = next((g for g in MATCHED.get(channel, []) if net in g), [net])
+    spread = [x for member in group for x in track_x[(channel, member)]]
+    x1, x2 = min(spread) - 0.20, max(spread) + 0.20
     if x2 - x1 < 0.80:
         x1, x2 = (x1 + x2) / 2 - 0.40, (x1 + x2) / 2 + 0.40
     yc = slot_of(channel, net)

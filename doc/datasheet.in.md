@@ -138,7 +138,9 @@ best-case passives at the fast one.
 
 The sequencer's slacks come from OpenSTA on its routed database with its extracted parasitics, at the
 kit's slow and fast Liberty corners with a 5 % derate; its rows take no analog corner. The project's own
-rows, which guard the sense amplifier's technique, the held bit lines and the model, read as follows.
+rows, which guard the sense amplifier's technique, the held bit lines, the model and the offset search,
+read as follows; the two known-answer decks run the offset search on the extracted slice without
+mismatch.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|---|
@@ -149,6 +151,8 @@ rows, which guard the sense amplifier's technique, the held bit lines and the mo
 | model_split, the model's split at SAE, mV | at least 72 | {{row model_split tt .1f}} | {{row model_split ss_hot .1f}} | {{row model_split ss_cold .1f}} | {{row model_split ff_hot .1f}} | {{row model_split sf_cold .1f}} |
 | model_rail_recovery, ns | at most 4.85 | {{row model_rail_recovery tt .2f}} | {{row model_rail_recovery ss_hot .2f}} | {{row model_rail_recovery ss_cold .2f}} | {{row model_rail_recovery ff_hot .2f}} | {{row model_rail_recovery sf_cold .2f}} |
 | seq_sleep_current, sequencer asleep, CLK running, uA | at most 0.3 | | | | {{row seq_sleep_current ff_hot .4f}} | |
+| sa_offset_kat_pos, search with a +20 mV input offset, mV | 18.5 to 21.5 | {{row sa_offset_kat_pos tt .2f}} | | | | |
+| sa_offset_kat_neg, search with a -20 mV input offset, mV | -21.5 to -18.5 | {{row sa_offset_kat_neg tt .2f}} | | | | |
 | slice_so_over_dl, drawn slice alone | at least 0.5 | {{row slice_so_over_dl tt .3f}} | {{row slice_so_over_dl ss_hot .3f}} | {{row slice_so_over_dl ss_cold .3f}} | {{row slice_so_over_dl ff_hot .3f}} | {{row slice_so_over_dl sf_cold .3f}} |
 
 ## 6. Margins
@@ -169,14 +173,9 @@ The specification's goal for the split, the worst split at SAE over the offset's
 least 6; it reads {{goal split_over_sigma .1f}}.
 
 ## 7. What is not met
-One stretch row and two of the project's own known-answer rows are not met; none of the
-specification's binding rows is open.
+One stretch row is not met; none of the specification's binding rows is open.
 - wake_fast (stretch, at most 5 ns): the first read after a release is taken at the next CLK rise, so
   release to data is a clock period and an access (section 4).
-- The offset search's known-answer decks (own rows, +20 and -20 mV input offsets, 18.5 to 21.5 mV and
-  -21.5 to -18.5 mV): they read {{row sa_offset_kat_pos tt .2f}} and {{row sa_offset_kat_neg tt .2f}} mV at tt. The drawn slice balances
-  about 15 mV off zero without mismatch, which shifts both answers; their difference, the goal
-  sa_offset_kat_span (38.5 to 41.5 mV), reads {{goal sa_offset_kat_span .2f}} mV. The cause of that offset is not analysed.
 - The plan's CI budget of 30 minutes is not met; it is a budget of the project, not of the macro.
 
 ## 8. The timed model
@@ -222,6 +221,6 @@ The sense amplifier's offset over 40 mismatch samples at tt:
 
 ![offset histogram](offset_histogram.png)
 
-The drawn sense slice (23.00 x 23.88 um):
+The drawn sense slice (23.00 x 24.76 um):
 
 ![sense slice layout](sense_slice_layout.png)

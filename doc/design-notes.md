@@ -45,13 +45,31 @@ layout and the other blocks as schematics.
   at tt and the early-split ratio 0.65 (`access`, extracted, 17:37 UTC); access is unchanged, since SAE
   is timed by the control chain. The budgets of 1 to 2 fF on SO and SOB are not met.
 
-- **The drawn slice has an offset of its own.** The known-answer offset decks read +4.59 and -35.43 mV
-  at tt in run E, where the schematic gave +20.2 and -19.8 mV: the extracted slice balances at -15.4 mV
-  without mismatch, and the 40 mismatch samples average -14.9 mV (sigma 6.08 mV). The cause is not
-  analysed yet; the drawn data lines differ by 0.6 fF (12.0 against 12.6 fF) and couple to different
-  neighbours (DL to BL0 1.86 fF, DLB to VDDP 1.29 fF). Even so the worst split at SAE, 476.7 mV at
-  sf_cold, is 14 times the offset plus three sigma (33.6 mV). The decks keep their limits and stand as listed
-  misses; their span, 40.02 mV, is checked as the goal `sa_offset_kat_span`.
+- **The drawn slice had an offset of its own, from the wiring of X and XB.** The known-answer offset
+  decks read +4.59 and -35.43 mV at tt in run E, where the schematic gave +20.2 and -19.8 mV: the
+  extracted slice balanced at -15.4 mV without mismatch, and the 40 mismatch samples averaged -14.9 mV
+  (sigma 6.08 mV). Cause: the latch's internal nodes were drawn unequal. X carried 5.20 fF and XB
+  4.15 fF; X's strips sat at the outer ends of the input pair beside the dummies' VSS strips, its track
+  was 1.5 um longer, and it ran two slots above SOB. With every coupling capacitor of X and XB removed
+  from the extracted netlist the same deck read 19.33 mV (-0.7 mV of offset), while the data-line
+  couplings moved it by under 2 mV; one femtofarad of imbalance on X/XB is worth about 10 to 14 mV.
+  Fix, in three steps run with `signoff sim signoff/sram.toml sa_offset_kat_pos --corner tt` on the
+  extracted slice (2026-12-25, 02:00 to 02:10 UTC):
+  1. X and XB tracks over one common span, and X above XB: -14.5 mV, then -7.5 mV.
+  2. The input pair's drains turned inward (each X and XB strip beside one T strip and one strip of
+     the other side) and an empty slot between SOB and the pair: -5.0 mV. Swapping the equaliser's
+     strips changed nothing.
+  3. SO and SOB on adjacent slots of their own, with VSS, then an empty slot, between them and the
+     X/XB pair. The order of each pair decides the sign: SO below SOB with X below XB gave -7.0 mV,
+     SOB below SO with XB below X +3.2 mV, SOB below SO with X below XB -1.1 mV (kept), and a VSS
+     track next to XB +11.2 mV.
+
+  The kept order reads +18.87 and -21.15 mV in the two known-answer decks at tt, and +18.78, +18.65,
+  +18.50 and +19.15 mV in the positive deck at ss_cold, ss_hot, ff_hot and sf_cold: an offset of
+  -1.1 to -1.5 mV over the corners. The slice grew from 23.00 x 23.88 um to 23.00 x 24.76 um (two more
+  slots), and still passes DRC and LVS (`signoff run signoff/slice.toml`, 02:10 UTC). A shield of VSS
+  on both sides of the X/XB pair also balanced it but raised X and XB to 8.9 and 8.3 fF, and was not
+  kept.
 
 ## 5. Benches and simulation
 - **The access bench took 6 min 18 s for 150 ns at tt** (sram_crit, about 1,700 devices, `method=gear
