@@ -16,7 +16,8 @@ cost that is out of place.
 
 Run E is the ``signoff run`` of every configuration inside ``.ci/run`` on a clean clone of
 2026-12-24, started 18:48 UTC; run G is the same on the clone of 22:23 UTC, the first with the model and
-the sequencer, and its figures are in ``doc/datasheet.md``. The sign-off figures named here are those of
+the sequencer, and run J on the clone of 2026-12-25, 02:14 UTC, the first with the rebalanced slice;
+run J's figures are in ``doc/datasheet.md``. The sign-off figures named here are those of
 run E unless another run is named; "schematic" and "extracted" say where each comes from.
 
 2. Findings of the plan's review
@@ -68,7 +69,8 @@ The first table holds the nine findings of the first round.
      - ``crit_path`` reads each word once and runs its two patterns as two decks side by side; every
        bench's CPU time is recorded (``doc/design-notes.md``, section 5).
      - Run E's wall and CPU time, in ``doc/design-notes.md``, section 7: 43.4 minutes and 315 CPU
-       minutes (run F, 19:49 UTC: 46.5 and 338), over the 30 minute aim (open, ``signoff/pending``, ``budget:ci_time``).
+       minutes (run F, 19:49 UTC: 46.5 and 338; run J, with the model and the sequencer: 44.1 and
+       306), over the 30 minute aim (open, ``signoff/pending``, ``budget:ci_time``).
    * - R6
      - The header leaks, and a short power-down bench reads before VDDP settles.
      - high
@@ -254,4 +256,5 @@ The last table holds the repairs that the review of the first cut asked for.
      - Fixed: X and XB drawn alike (one track span, the input pair's drains inward, SO and SOB on
        adjacent slots away from the pair); -1.1 to -1.5 mV over the corners (``doc/design-notes.md``,
        section 4).
-     - Rows ``sa_offset_kat_pos`` and ``sa_offset_kat_neg`` at tt; goal ``sa_offset_kat_span``.
+     - Rows ``sa_offset_kat_pos`` and ``sa_offset_kat_neg`` at tt, met in run J (18.87 and -21.15 mV);
+       goal ``sa_offset_kat_span``.

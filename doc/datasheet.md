@@ -14,7 +14,7 @@ array on VDD, and wakes within a clock cycle and an access. The power-down seque
 block of 16 kit standard cells on VDD, turns the framer's SLEEP request into the macro's PD and WLOFF
 and gives READY.
 
-All figures in this datasheet come from run G, the `.ci/run` on a clean clone of 2026-12-24 started 22:23 UTC (its wake deck without the 50 ps step stopped at sf_cold, so the wake rows come from `signoff sim` of the final wake deck at each corner, 23:15 to 23:30 UTC), unless a figure names another run. In those runs the
+All figures in this datasheet come from run J, the `.ci/run` on a clean clone of 2026-12-25 started 02:14 UTC, unless a figure names another run. In those runs the
 sense slice is its netlist extracted from its layout (capacitance only), the sequencer is its routed
 netlist with extracted wire loads, and every other block is its transistor schematic with junction
 areas and estimated wire loads; sign-off's own tables call such a mixed netlist "schematic". The model
@@ -121,15 +121,15 @@ best-case passives at the fast one.
 | checkerboard_errors, critical row and column, bits | 0 | 0 | 0 | 0 | 0 | 0 |
 | checkerboard_bits, bits read | at least 62 | 62 | 62 | 62 | 62 | 62 |
 | checkerboard_mismatch, worst of 10 seeds, bits | 0 | 0 | | | | |
-| access, ns | at most 4.0 | 1.876 | 3.110 | 3.099 | 1.339 | 2.371 |
-| access_typical (stretch), ns | at most 2.5 | 1.876 | | | | |
-| bl_split at SAE, signed, mV | at least 72 | 637.4 | 597.7 | 620.5 | 630.0 | 476.7 |
-| sa_offset, sigma of 40 seeds, mV | at most 12 | 6.08 | | | | |
-| wake, ns | at most 20 | 11.75 | 12.92 | 12.90 | 11.22 | 12.20 |
-| wake_fast (stretch), ns | at most 5 | 11.75 | 12.92 | 12.90 | 11.22 | 12.20 |
-| pd_current, whole macro and sequencer, uA | at most 2 | | | | 1.506 | |
-| read_power, a read every cycle, mW | at most 0.5 | 0.281 | | | | |
-| model_access, model against transistors, % | at most 10 | 0.94 | 1.43 | 0.39 | 0.09 | 0.28 |
+| access, ns | at most 4.0 | 1.878 | 3.112 | 3.101 | 1.340 | 2.373 |
+| access_typical (stretch), ns | at most 2.5 | 1.878 | | | | |
+| bl_split at SAE, signed, mV | at least 72 | 634.5 | 594.9 | 616.8 | 627.4 | 473.7 |
+| sa_offset, sigma of 40 seeds, mV | at most 12 | 5.82 | | | | |
+| wake, ns | at most 20 | 11.75 | 12.93 | 12.90 | 11.22 | 12.21 |
+| wake_fast (stretch), ns | at most 5 | 11.75 | 12.93 | 12.90 | 11.22 | 12.21 |
+| pd_current, whole macro and sequencer, uA | at most 2 | | | | 1.504 | |
+| read_power, a read every cycle, mW | at most 0.5 | 0.282 | | | | |
+| model_access, model against transistors, % | at most 10 | 0.88 | 1.41 | 0.36 | 0.08 | 0.30 |
 | seq_bench, failed checks | 0 | 0 | | | | |
 | seq_reset, unknown outputs | 0 | 0 | | | | |
 | seq_route, routing violations | 0 | 0 | | | | |
@@ -140,45 +140,44 @@ best-case passives at the fast one.
 
 The sequencer's slacks come from OpenSTA on its routed database with its extracted parasitics, at the
 kit's slow and fast Liberty corners with a 5 % derate; its rows take no analog corner. The project's own
-rows, which guard the sense amplifier's technique, the held bit lines and the model, read as follows.
+rows, which guard the sense amplifier's technique, the held bit lines, the model and the offset search,
+read as follows; the two known-answer decks run the offset search on the extracted slice without
+mismatch.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|---|
-| mpsa_early_split, SO-SOB just before SAE, mV | at least 36 | 230.2 | 224.2 | 211.5 | 267.2 | 206.5 |
-| mpsa_early_split_ratio, SO split over DL split | at least 0.5 | 0.646 | 0.671 | 0.694 | 0.658 | 0.701 |
-| bl_held_min, held bit lines in a read, % of VDD | at least 60 | 76.0 | 78.6 | 79.5 | 74.0 | 78.4 |
+| mpsa_early_split, SO-SOB just before SAE, mV | at least 36 | 225.9 | 220.6 | 207.5 | 263.3 | 202.8 |
+| mpsa_early_split_ratio, SO split over DL split | at least 0.5 | 0.640 | 0.666 | 0.687 | 0.654 | 0.694 |
+| bl_held_min, held bit lines in a read, % of VDD | at least 60 | 76.0 | 78.8 | 79.7 | 74.1 | 78.6 |
 | wake_retained_errors, bits | 0 | 0 | 0 | 0 | 0 | 0 |
-| model_split, the model's split at SAE, mV | at least 72 | 664.3 | 591.1 | 615.1 | 645.2 | 484.7 |
-| model_rail_recovery, ns | at most 4.85 | 1.02 | 1.54 | 1.38 | 0.81 | 1.08 |
+| model_split, the model's split at SAE, mV | at least 72 | 661.3 | 587.8 | 611.5 | 642.5 | 480.9 |
+| model_rail_recovery, ns | at most 4.85 | 1.02 | 1.55 | 1.38 | 0.81 | 1.08 |
 | seq_sleep_current, sequencer asleep, CLK running, uA | at most 0.3 | | | | 0.2756 | |
-| slice_so_over_dl, drawn slice alone | at least 0.5 | 0.830 | 0.799 | 0.808 | 0.737 | 0.849 |
+| sa_offset_kat_pos, search with a +20 mV input offset, mV | 18.5 to 21.5 | 18.87 | | | | |
+| sa_offset_kat_neg, search with a -20 mV input offset, mV | -21.5 to -18.5 | -21.15 | | | | |
+| slice_so_over_dl, drawn slice alone | at least 0.5 | 0.824 | 0.789 | 0.799 | 0.737 | 0.843 |
 
 ## 6. Margins
 The margins below are the distance from each binding row's worst corner to its limit.
 
 | row | worst corner | margin |
 |---|---|---|
-| access | ss_hot | 0.890 ns |
-| bl_split | sf_cold | 404.7 mV |
-| sa_offset | tt | 5.92 mV |
-| wake | ss_hot | 7.08 ns |
-| pd_current | ff_hot | 0.494 uA |
-| read_power | tt | 0.219 mW |
-| model_access | ss_hot | 8.57 % |
+| access | ss_hot | 0.888 ns |
+| bl_split | sf_cold | 401.7 mV |
+| sa_offset | tt | 6.18 mV |
+| wake | ss_hot | 7.07 ns |
+| pd_current | ff_hot | 0.496 uA |
+| read_power | tt | 0.218 mW |
+| model_access | ss_hot | 8.59 % |
 | seq_hold_fast, the tightest slack | fast Liberty corner | 0.078 ns |
 
 The specification's goal for the split, the worst split at SAE over the offset's sigma, must be at
-least 6; it reads 78.4.
+least 6; it reads 81.4.
 
 ## 7. What is not met
-One stretch row and two of the project's own known-answer rows are not met; none of the
-specification's binding rows is open.
+One stretch row is not met; none of the specification's binding rows is open.
 - wake_fast (stretch, at most 5 ns): the first read after a release is taken at the next CLK rise, so
   release to data is a clock period and an access (section 4).
-- The offset search's known-answer decks (own rows, +20 and -20 mV input offsets, 18.5 to 21.5 mV and
-  -21.5 to -18.5 mV): they read 4.59 and -35.43 mV at tt. The drawn slice balances
-  about 15 mV off zero without mismatch, which shifts both answers; their difference, the goal
-  sa_offset_kat_span (38.5 to 41.5 mV), reads 40.02 mV. The cause of that offset is not analysed.
 - The plan's CI budget of 30 minutes is not met; it is a budget of the project, not of the macro.
 
 ## 8. The timed model
@@ -197,8 +196,8 @@ model_access_time.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|
-| model access, ns | 1.867 | 3.075 | 3.110 | 1.347 | 2.362 |
-| transistors' access (short cut), ns | 1.885 | 3.120 | 3.098 | 1.346 | 2.369 |
+| model access, ns | 1.870 | 3.078 | 3.111 | 1.348 | 2.364 |
+| transistors' access (short cut), ns | 1.887 | 3.122 | 3.100 | 1.347 | 2.371 |
 | power-down current of the macro alone, VDDP at 0 V, uA | 0.016 | 0.038 | 0.005 | 1.407 | 0.006 |
 
 ## 9. Not applicable
@@ -224,6 +223,6 @@ The sense amplifier's offset over 40 mismatch samples at tt:
 
 ![offset histogram](offset_histogram.png)
 
-The drawn sense slice (23.00 x 23.88 um):
+The drawn sense slice (23.00 x 24.76 um):
 
 ![sense slice layout](sense_slice_layout.png)

@@ -69,7 +69,9 @@ layout and the other blocks as schematics.
   -1.1 to -1.5 mV over the corners. The slice grew from 23.00 x 23.88 um to 23.00 x 24.76 um (two more
   slots), and still passes DRC and LVS (`signoff run signoff/slice.toml`, 02:10 UTC). A shield of VSS
   on both sides of the X/XB pair also balanced it but raised X and XB to 8.9 and 8.3 fF, and was not
-  kept.
+  kept. In run J (the `.ci/run` on a clean clone of 2026-12-25, 02:14 UTC) the 40 mismatch samples
+  average +0.11 mV with a sigma of 5.82 mV, and the worst split at SAE, 473.7 mV at sf_cold, is 81 times
+  that sigma.
 
 ## 5. Benches and simulation
 - **The access bench took 6 min 18 s for 150 ns at tt** (sram_crit, about 1,700 devices, `method=gear
@@ -179,14 +181,25 @@ are longer than a run alone; the sum of a bench's process times overstates its C
 | pd_current | 1 | 1.8 min | 1.8 min |
 | slice.toml, every check and both faults | 1 | 0.4 min | about 1 min |
 
-Run G, the first `.ci/run` on a clean clone with the model and the sequencer (22:23 UTC), took
-53.3 min of wall time and 368 min of CPU. The new benches cost little: `model_check` about 2 CPU-min a
-corner (five corners, and five again for its fault), `seq_flow` about 1 CPU-min (and once more for `make
-seq-netlist`), `seq_sleep` about 13 s a corner and the logic benches seconds; the three faults of
-`sram.toml` took 377 s of wall time together. Run E's whole `.ci/run` took 43.4 min of wall time and 315 min of CPU (user time of the run), against the
-30 minute aim and the 200 CPU-minute budget for a 2-core machine. Alone at tt a `crit_path` deck of 36
-edges takes about 4 min (both decks of a run side by side: 6.2 min of wall time, 12.2 min of CPU with
-other runs sharing the machine, 16:51 UTC), so a run costs about 8.5 min of CPU against the plan's
-5 min. The cost is device evaluation: in a 120 ns cut of `crit_path` at tt, 107 of 115 s went to loading
-the matrix (about 1,800 PSP instances, 14 ms an iteration); no step cap, `trtol` or `reltol` setting
-that kept the runs correct saved more than about 20 %. Both budgets stay open in `signoff/pending`.
+Run E's whole `.ci/run` took 43.4 min of wall time and 315 min of CPU (user time of the run), against
+the plan's aim of 30 minutes, or 240 CPU-minutes on 8 cores. Run G, the first with the model and the
+sequencer (22:23 UTC), took 53.3 min and 368 CPU-min; run J, with the rebalanced slice (2026-12-25,
+02:14 UTC), took 44.1 min and 306 CPU-min, the sign-off of `sram.toml` 2185 s for its rows and 368 s
+for its three faults. The new benches cost little: `model_check` about 2 CPU-min a corner (five
+corners, and five again for its fault), `seq_flow` about 1 CPU-min (and once more for `make
+seq-netlist`), `seq_sleep` about 13 s a corner and the logic benches seconds.
+
+Alone at tt a `crit_path` deck of 36 edges takes about 4 min (both decks of a run side by side: 6.2 min
+of wall time, 12.2 min of CPU with other runs sharing the machine, 16:51 UTC), so a run costs about
+8.5 min of CPU against the plan's 5 min. The cost is device evaluation: in a 120 ns cut of `crit_path`
+at tt, 107 of 115 s went to loading the matrix (about 1,800 PSP instances, 14 ms an iteration).
+
+Three attempts at the cost are recorded. The first, KLU with `reltol=1e-3` and a longer `tstep`, took
+the access bench from 6 min 18 s to 28 s (section 5). The second tried step caps, `trtol` and `reltol`
+on `crit_path`: no setting that kept the runs correct saved more than about 20 %. The third split the
+long benches into decks run side by side and read each `crit_path` word once, which cut a whole
+sign-off run from 51 to 56 min (the first cut) to 43 to 47 min. What is left follows from the locked
+counts: 15 `crit_path` runs (five corners and 10 seeds) at about 8.5 CPU-min make about 128 CPU-min,
+and the four `full_array` decks of about 3,000 PSP instances (`sram256` and the eight output
+registers) took 136 min of process time in run E, so the two alone need about 260 CPU-min, over the
+240 of the 30 minute aim on 8 cores, before any other bench. Both budgets stay open in `signoff/pending`.
