@@ -63,11 +63,10 @@ def printed_figure(folders, bench, figure, corner):
         found = [value for log in logs for value in pattern.findall(log.read_text())]
         if len(found) != 1:
             raise DatasheetError(f"the logs of {bench} at {corner} in {folder} print {figure} {len(found)} times")
-        log = place
         try:
             return float(found[0])
         except ValueError:
-            raise DatasheetError(f"{log}: {figure} = {found[0]} is not a number") from None
+            raise DatasheetError(f"{place}: {figure} = {found[0]} is not a number") from None
     raise DatasheetError(f"no run log of {bench} at {corner} in {', '.join(map(str, folders))}")
 
 
