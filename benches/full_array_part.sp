@@ -17,9 +17,6 @@ VDDS    vsrc    0       {vdd}
 XRS     vsrc    vbus    Rparasitic r=3
 VMEAS   vbus    vddm    0
 
-* Framer's own supply
-VBENCH  vbench  0       {vdd}
-
 * --------------------------------------------------------------------------------------------------
 * Macro
 * --------------------------------------------------------------------------------------------------
@@ -28,22 +25,23 @@ XDUT clk ce we a4 a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 pd wloff q7 q6 q5 q4 q3 q2
 * --------------------------------------------------------------------------------------------------
 * Output loads
 * --------------------------------------------------------------------------------------------------
-* Kit register's D input and 20 fF of wire (register clock held low: a functional run, not a timed one).
-XQR0 qr0 qrn0 0 q0 vbench vbench 0 sg13g2_dfrbp_1
+* Kit register's D input as its capacitance and 20 fF of wire: a functional run, not a timed one. 1.55 fF
+* is the D pin of sg13g2_dfrbp_1 in the kit's typical Liberty; the access bench keeps the register.
+XCR0 q0 0 cparasitic c=1.55f
 XCQ0 q0 0 cparasitic c=20f
-XQR1 qr1 qrn1 0 q1 vbench vbench 0 sg13g2_dfrbp_1
+XCR1 q1 0 cparasitic c=1.55f
 XCQ1 q1 0 cparasitic c=20f
-XQR2 qr2 qrn2 0 q2 vbench vbench 0 sg13g2_dfrbp_1
+XCR2 q2 0 cparasitic c=1.55f
 XCQ2 q2 0 cparasitic c=20f
-XQR3 qr3 qrn3 0 q3 vbench vbench 0 sg13g2_dfrbp_1
+XCR3 q3 0 cparasitic c=1.55f
 XCQ3 q3 0 cparasitic c=20f
-XQR4 qr4 qrn4 0 q4 vbench vbench 0 sg13g2_dfrbp_1
+XCR4 q4 0 cparasitic c=1.55f
 XCQ4 q4 0 cparasitic c=20f
-XQR5 qr5 qrn5 0 q5 vbench vbench 0 sg13g2_dfrbp_1
+XCR5 q5 0 cparasitic c=1.55f
 XCQ5 q5 0 cparasitic c=20f
-XQR6 qr6 qrn6 0 q6 vbench vbench 0 sg13g2_dfrbp_1
+XCR6 q6 0 cparasitic c=1.55f
 XCQ6 q6 0 cparasitic c=20f
-XQR7 qr7 qrn7 0 q7 vbench vbench 0 sg13g2_dfrbp_1
+XCR7 q7 0 cparasitic c=1.55f
 XCQ7 q7 0 cparasitic c=20f
 
 * --------------------------------------------------------------------------------------------------

@@ -54,10 +54,12 @@ XCQ7 q7 0 cparasitic c=20f
 * --------------------------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(clk) v(sleep) v(pd) v(wloff) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vddm) v(xdut.xp.vddp)
-tran 100p 210n 0 50p
+save v(clk) v(sleep) v(pd) v(wloff) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vddm) v(xdut.xp.vddp) i(vmeas)
+* Largest step 100 ps; tools/split_bench.py runs a deck that stops once more at 50 ps, which a stop at
+* sf_cold needed once (doc/design-notes.md, section 6).
+tran 100p 210n 0 100p
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(clk) v(sleep) v(pd) v(wloff) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vddm) v(xdut.xp.vddp)
+wrdata waves.txt v(clk) v(sleep) v(pd) v(wloff) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vddm) v(xdut.xp.vddp) i(vmeas)
 .endc
 .end

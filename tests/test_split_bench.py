@@ -14,12 +14,16 @@ ROOT = HERE.parent
 
 # A stand-in for ngspice on PATH: it writes the Q waveforms that the part's schedule expects, with
 # FAKE_WRONG_PART's first read of bit 7 turned round, FAKE_FAILED_PART exiting 1 and
-# FAKE_STOPPED_PART printing ngspice's stop message (with FAKE_STOPS_TWICE, in the retry too).
+# FAKE_STOPPED_PART printing ngspice's stop message (with FAKE_STOPS_TWICE, in the retry too). Each
+# run writes its start and end times to FAKE_TIMES.
 FAKE = textwrap.dedent('''\
     #!/usr/bin/env python3
-    import json, os, re, sys
+    import atexit, json, os, re, sys, time
     sys.path.insert(0, os.environ["FAKE_TESTS"])
     from waveforms import waves_from, write_wrdata
+    began = time.time()
+    atexit.register(lambda: open(os.environ["FAKE_TIMES"], "a").write(f"{began} {time.time()}\\n"))
+    time.sleep(0.2)
     deck = open("run.sp").read()
     part = int(re.search(r"stim/crit_path_(\\d)\\.inc", deck)[1])
     if str(part) == os.environ.get("FAKE_FAILED_PART"):
@@ -43,7 +47,7 @@ FAKE = textwrap.dedent('''\
 
 class SplitBench(unittest.TestCase):
 
-    def run_bench(self, template="benches/crit_path_part.sp", **fake):
+    def run_bench(self, template="benches/crit_path_part.sp", parts=("2",), **fake):
         with tempfile.TemporaryDirectory() as folder:
             tools = Path(folder) / "bin"
             tools.mkdir()
@@ -55,9 +59,13 @@ class SplitBench(unittest.TestCase):
                                SIGNOFF_DIR=str(Path(folder) / "run"), FAKE_TESTS=str(HERE),
                                FAKE_STIM=str(ROOT / "benches" / "stim"),
                                SIGNOFF_HEADER=str(Path(folder) / "header.spice"),
-                               SIGNOFF_NETLIST=str(Path(folder) / "netlist.spice"), **fake)
-            done = subprocess.run([sys.executable, "tools/split_bench.py", "crit_path", template, "2"],
+                               SIGNOFF_NETLIST=str(Path(folder) / "netlist.spice"),
+                               FAKE_TIMES=str(Path(folder) / "times.txt"), **fake)
+            bench = "crit_path" if parts else "crit_path_0"
+            done = subprocess.run([sys.executable, "tools/split_bench.py", bench, template, *parts],
                                   cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+            times = (Path(folder) / "times.txt").read_text() if (Path(folder) / "times.txt").exists() else ""
+        self.runs = sorted(tuple(map(float, line.split())) for line in times.splitlines())
         figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
         return done.returncode, figures, done.stderr
 
@@ -91,6 +99,36 @@ class SplitBench(unittest.TestCase):
         code, figures, _ = self.run_bench(FAKE_STOPPED_PART="1", FAKE_STOPS_TWICE="1")
         self.assertNotEqual(code, 0)
         self.assertNotIn("bit_errors", figures)
+
+    def test_parts_run_one_after_another(self):
+        code, _, said = self.run_bench(FAKE_STOPPED_PART="0")
+        self.assertEqual(code, 0, said)
+        self.assertEqual(len(self.runs), 3)
+        for (_, end), (start, _) in zip(self.runs, self.runs[1:]):
+            self.assertLessEqual(end, start)
+
+    def test_one_deck_runs_as_it_is(self):
+        code, figures, said = self.run_bench(parts=())
+        self.assertEqual(code, 0, said)
+        self.assertEqual(figures["bits_read"], "31")
+        self.assertEqual(figures["retried_parts"], "0")
+        self.assertNotIn("part0_bit_errors", figures)
+
+    def test_one_deck_stopped_once_runs_again(self):
+        code, figures, said = self.run_bench(parts=(), FAKE_STOPPED_PART="0")
+        self.assertEqual(code, 0, said)
+        self.assertEqual(figures["retried_parts"], "1")
+        self.assertEqual(len(self.runs), 2)
+
+    def test_one_deck_that_fails_fails(self):
+        code, figures, _ = self.run_bench(parts=(), FAKE_FAILED_PART="0")
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("bits_read", figures)
+
+    def test_a_bad_part_count_fails(self):
+        code, figures, said = self.run_bench(parts=("0",))
+        self.assertNotEqual(code, 0)
+        self.assertIn("usage", said)
 
     def test_a_template_without_its_stimulus_fails(self):
         code, figures, said = self.run_bench(template="benches/access.sp")

@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
 # ==================================================================================================
-# split_bench.py: command bench running one deck's parts side by side
+# split_bench.py: command bench running a deck's parts, retrying a stop
 # ==================================================================================================
-# Usage: python3 tools/split_bench.py BENCH TEMPLATE PARTS   (run by signoff, from the project's root)
+# Usage: python3 tools/split_bench.py BENCH TEMPLATE [PARTS]   (run by signoff, from the project's root)
+# With PARTS, the template's parts run one after another and their counts add up; without it, the
+# deck runs as it is and tools/post.py gives its figures.
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from post import checkerboard_figures, supply  # noqa: E402
+from post import checkerboard_figures, figures, supply  # noqa: E402
 from sramlib.waves import MeasureError  # noqa: E402
 from sramlib.runs import environment  # noqa: E402
 
@@ -29,13 +31,14 @@ def capped(text):
     return capped_text
 
 
-def deck(bench, template, part):
+def deck(bench, template, part=None):
     # part k: the template with stim/BENCH_k.inc in place of stim/BENCH_0.inc
     text = (ROOT / template).read_text()
-    first = f"stim/{bench}_0.inc"
-    if first not in text:
-        raise MeasureError(f"{template} does not include {first}")
-    text = text.replace(first, f"stim/{bench}_{part}.inc")
+    if part is not None:
+        first = f"stim/{bench}_0.inc"
+        if first not in text:
+            raise MeasureError(f"{template} does not include {first}")
+        text = text.replace(first, f"stim/{bench}_{part}.inc")
 
     # absolute includes, since the deck runs in its own folder
     folder = (ROOT / template).parent
@@ -43,7 +46,7 @@ def deck(bench, template, part):
 
     title, body = text.split("\n", 1)
     header = f'.include "{environment("SIGNOFF_HEADER")}"\n.include "{environment("SIGNOFF_NETLIST")}"\n'
-    return f"{title} {part}\n{header}{body}"
+    return f"{title}{'' if part is None else f' {part}'}\n{header}{body}"
 
 
 # ------------------------------------------------------------------------------------------------
@@ -57,42 +60,53 @@ def start(place):
     return process
 
 
+def run(place, text):
+    """One deck in its folder; a stop runs once more with the smaller step. Returns the retries made."""
+    place.mkdir(parents=True, exist_ok=True)
+    capped(text)                          # the retry's form, checked before any run
+    (place / "run.sp").write_text(text)
+    code, retried = start(place).wait(), 0
+
+    # A "Timestep too small" stop is a Newton failure of the kit's MOS model that moves with the step
+    # sequence (doc/design-notes.md, section 5): the deck runs once more with its largest step cut from
+    # 100 ps to 50 ps and counts in retried_parts; a second stop fails it, as does any failed run.
+    if STOP.search((place / "run.log").read_text(errors="replace")):
+        retried = 1
+        (place / "run.log").rename(place / "stopped.log")
+        (place / "run.sp").write_text(capped(text))
+        code = start(place).wait()
+    if code != 0 or ERROR.search((place / "run.log").read_text(errors="replace")):
+        raise MeasureError(f"ngspice exit {code}, see {place / 'run.log'}")
+    return retried
+
+
 def main(argv):
-    if len(argv) != 4 or not argv[3].isdigit() or int(argv[3]) < 1:
-        raise MeasureError("usage: split_bench.py BENCH TEMPLATE PARTS")
-    bench, template, parts = argv[1], argv[2], int(argv[3])
+    if len(argv) not in (3, 4) or (len(argv) == 4 and (not argv[3].isdigit() or int(argv[3]) < 1)):
+        raise MeasureError("usage: split_bench.py BENCH TEMPLATE [PARTS]")
+    bench, template = argv[1], argv[2]
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = supply()
 
-    # start every part
-    runs = []
-    for part in range(parts):
-        place = folder / f"part{part}"
-        place.mkdir(parents=True, exist_ok=True)
-        text = deck(bench, template, part)
-        capped(text)                      # the retry's form, checked before any run
-        (place / "run.sp").write_text(text)
-        runs.append((part, place, start(place)))
+    # one deck
+    if len(argv) == 3:
+        retried = run(folder / "deck", deck(bench, template))
+        for name, value in figures(bench, folder / "deck").items():
+            print(f"{name} = {value:.6g}")
+        print(f"retried_parts = {retried}")
+        return
 
-    # collect and sum
-    # A "Timestep too small" stop is a Newton failure of the kit's MOS model that moves with the step
-    # sequence (doc/design-notes.md, section 5): the part runs once more with its largest step cut from
-    # 100 ps to 50 ps and counts in retried_parts; a second stop fails it, as does any failed part.
+    # parts one after another: signoff gives each bench one core, so a bench starts no second ngspice
+    parts = int(argv[3])
+    texts = [deck(bench, template, part) for part in range(parts)]
+    for text in texts:
+        capped(text)
     errors = bits = retried = 0
     latest = 0.0
     failed = []
-    for part, place, process in runs:
-        code = process.wait()
-        if STOP.search((place / "run.log").read_text(errors="replace")):
-            retried += 1
-            (place / "run.log").rename(place / "stopped.log")
-            (place / "run.sp").write_text(capped((place / "run.sp").read_text()))
-            code = start(place).wait()
-        text = (place / "run.log").read_text(errors="replace")
-        if code != 0 or ERROR.search(text):
-            failed.append(f"part {part}: ngspice exit {code}, see {place / 'run.log'}")
-            continue
+    for part, text in enumerate(texts):
+        place = folder / f"part{part}"
         try:
+            retried += run(place, text)
             found = checkerboard_figures(place, vdd, f"{bench}_{part}")
         except MeasureError as error:
             failed.append(f"part {part}: {error}")
