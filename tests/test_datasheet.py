@@ -51,6 +51,29 @@ class Fields(unittest.TestCase):
             text = datasheet.fill("{{fig model_check.t_hold_ps tt .0f}} in {{run}}", {}, [folder], "run X")
         self.assertEqual(text, "-91 in run X")
 
+    def test_worst_value_in_both_orders(self):
+        for lines in ("access,tt,1.87642,ns,schematic\naccess,ss_hot,3.11004,ns,schematic\n",
+                      "access,ss_hot,3.11004,ns,schematic\naccess,tt,1.87642,ns,schematic\n"):
+            with tempfile.TemporaryDirectory() as root:
+                folder = run_folder(root, "row,where,value,unit,netlist\n" + lines)
+                text = datasheet.fill("{{extreme access max .3f}} at {{worst access max}}, "
+                                      "best {{extreme access min .3f}}", datasheet.read_values([folder]), [folder], "X")
+            self.assertEqual(text, "3.110 at ss_hot, best 1.876")
+
+    def test_extreme_needs_a_format(self):
+        with tempfile.TemporaryDirectory() as root:
+            folder = run_folder(root)
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.fill("{{extreme access max}}", datasheet.read_values([folder]), [folder], "X")
+
+    def test_results_replace_the_readme_block(self):
+        readme = f"# top\n{datasheet.BEGIN}old table\n{datasheet.END}## next\n"
+        self.assertEqual(datasheet.with_results(readme, "| new |\n"),
+                         f"# top\n{datasheet.BEGIN}| new |\n{datasheet.END}## next\n")
+        for broken in ("# no markers\n", f"{datasheet.END}{datasheet.BEGIN}", f"{datasheet.BEGIN}{datasheet.BEGIN}{datasheet.END}"):
+            with self.subTest(broken=broken), self.assertRaises(datasheet.DatasheetError):
+                datasheet.with_results(broken, "| new |\n")
+
     def test_command_bench_log(self):
         with tempfile.TemporaryDirectory() as root:
             folder = run_folder(root)

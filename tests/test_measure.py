@@ -314,6 +314,68 @@ class Current(unittest.TestCase):
             measure.mean_current(waves, "i(vmeas)", 0.0, 10 * NS)
 
 
+class InRush(unittest.TestCase):
+    # Two current pulses: a rise of 2 mA in 0.2 ns (10 mA/ns) and one of 6 mA in 0.3 ns (20 mA/ns)
+    def make(self, first, second):
+        points = [(0.0, 0.0)]
+        for start, (rise, peak) in zip((2 * NS, 6 * NS), (first, second)):
+            points += [(start, 0.0), (start + rise, peak), (start + rise + 1 * NS, 0.0)]
+        return waves_from({"i(vmeas)": points}, 10 * NS)
+
+    def test_known_peak_and_slope_in_both_orders(self):
+        for first, second in (((0.2 * NS, 2e-3), (0.3 * NS, 6e-3)), ((0.3 * NS, 6e-3), (0.2 * NS, 2e-3))):
+            with self.subTest(first=first):
+                waves = self.make(first, second)
+                self.assertAlmostEqual(measure.highest(waves, "i(vmeas)", 0.0, 10 * NS), 6e-3, delta=1e-9)
+                slope = measure.steepest_rise(waves, "i(vmeas)", 0.0, 10 * NS, 50e-12)
+                self.assertAlmostEqual(slope * 1e-6, 20.0, delta=1e-6)      # mA/ns
+
+    def test_a_fall_is_no_rise(self):
+        waves = waves_from({"i(vmeas)": [(0.0, 5e-3), (1 * NS, 0.0)]}, 4 * NS)
+        self.assertLessEqual(measure.steepest_rise(waves, "i(vmeas)", 0.0, 4 * NS, 50e-12), 0.0)
+
+    def test_window_outside_the_run_fails(self):
+        waves = self.make((0.2 * NS, 2e-3), (0.3 * NS, 6e-3))
+        with self.assertRaises(MeasureError):
+            measure.steepest_rise(waves, "i(vmeas)", 0.0, 12 * NS, 50e-12)
+        with self.assertRaises(MeasureError):
+            measure.steepest_rise(waves, "i(vmeas)", 1 * NS, 1 * NS + 20e-12, 50e-12)
+        with self.assertRaises(MeasureError):
+            measure.highest(waves, "i(vnothing)", 0.0, 10 * NS)
+
+
+class WordLines(unittest.TestCase):
+    # Reads of rows 3 and 12 at edges 1 and 2; each row's line pulses after its own edge
+    def make(self, widths):
+        signals = {f"xdut.wl{row}": [(0.0, 0.0)] for row in range(16)}
+        for edge, row, width in zip((1, 2), (3, 12), widths):
+            rise = edge * PERIOD + 1 * NS
+            signals[f"xdut.wl{row}"] += [(rise - 50e-12, 0.0), (rise + 50e-12, VDD),
+                                         (rise + width - 50e-12, VDD), (rise + width + 50e-12, 0.0)]
+        reads = [read_entry(1, 2 * 3 + 1, 0xFF), read_entry(2, 2 * 12, 0x00)]
+        return waves_from(signals, 40 * NS), schedule_of(reads)
+
+    def test_known_widths_of_the_selected_rows_in_both_orders(self):
+        for widths in ((2.0 * NS, 3.5 * NS), (3.5 * NS, 2.0 * NS)):
+            with self.subTest(widths=widths):
+                waves, schedule = self.make(widths)
+                found = measure.word_line_widths(waves, schedule, VDD, 0.0, 30 * NS)
+                for got, want in zip(found, widths):
+                    self.assertAlmostEqual(got, want, delta=1e-13)
+
+    def test_window_picks_its_reads(self):
+        waves, schedule = self.make((2.0 * NS, 3.5 * NS))
+        self.assertEqual(len(measure.word_line_widths(waves, schedule, VDD, 1.5 * PERIOD, 30 * NS)), 1)
+        with self.assertRaises(MeasureError):
+            measure.word_line_widths(waves, schedule, VDD, 3 * PERIOD, 30 * NS)
+
+    def test_a_row_that_never_pulses_fails(self):
+        waves, schedule = self.make((2.0 * NS, 3.5 * NS))
+        waves["xdut.wl12"] = [0.0] * len(waves["time"])
+        with self.assertRaises(MeasureError):
+            measure.word_line_widths(waves, schedule, VDD, 0.0, 30 * NS)
+
+
 # --------------------------------------------------------------------------------------------------
 # Post script
 # --------------------------------------------------------------------------------------------------

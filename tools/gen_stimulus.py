@@ -104,12 +104,17 @@ def wake():
     write_files(sequence, STIM / "wake", "wake.inc: wake stimulus, sram_crit from a collapsed VDDP", collapsed + crit_ic(retained))
 
 
+# A new row every read, A0 every other read and the data every read (0x00 and 0xFF of the
+# checkerboard in turn): the address flops, the predecoder and the word lines switch as in a table walk
+POWER_ROWS = [0, 9, 3, 12, 6, 15, 5, 10, 2, 13, 7, 14, 4, 11]
+
+
 def power():
-    """A read every cycle with toggling data: words 0 (0x00) and 1 (0xFF) of the checkerboard in turn."""
+    """A read every cycle over changing rows, with toggling data."""
     sequence = Sequence()
     sequence.idle(2)
-    for cycle in range(14):
-        address = cycle % 2
+    for cycle, row in enumerate(POWER_ROWS):
+        address = 2 * row + cycle // 2 % 2
         sequence.read(address, word_of(checkerboard, address), 0xFF, "power")
     sequence.marks["window"] = [Sequence.edge_time(5), Sequence.edge_time(15)]   # ten whole cycles
     write_files(sequence, STIM / "power", "power.inc: power stimulus, sram256, a read every cycle",

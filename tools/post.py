@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sramlib import measure  # noqa: E402
+from sramlib import margins, measure  # noqa: E402
 from sramlib.waves import MeasureError, average, crossing, read_wrdata, value_at  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -64,11 +64,18 @@ def wake_figures(folder, vdd):
     waves, schedule = load("wake", folder)
     t_wake, wrong = measure.wake_time(waves, schedule, vdd)
     release = schedule["marks"]["releases"][0]
+    first_edge = schedule["marks"]["first_access_edges"][0] * schedule["period"]
     pd_delay, ready_lead = measure.sequencer_timing(waves, schedule, vdd)
+    vdd_min = measure.lowest(waves, "vddm", release, release + 20e-9)
+
+    # in-rush: the header charging VDDP, from the release to the first access edge
+    slope_span = 50e-12
     return {"t_wake_ns": t_wake * 1e9 if wrong == 0 else float("nan"), "wake_errors": wrong,
             "pd_delay_ns": pd_delay * 1e9, "ready_lead_ns": ready_lead * 1e9,
-            "vdd_min_v": measure.lowest(waves, "vddm", release, release + 20e-9),
-            "vddp_95_ns": (crossing(waves, "xdut.xp.vddp", 0.95 * vdd, True, release) - release) * 1e9}
+            "vdd_min_v": vdd_min, "vdd_min_pct": 100 * vdd_min / vdd,
+            "vddp_95_ns": (crossing(waves, "xdut.xp.vddp", 0.95 * vdd, True, release) - release) * 1e9,
+            "inrush_peak_ma": measure.highest(waves, "i(vmeas)", release, first_edge) * 1e3,
+            "inrush_slope_ma_ns": measure.steepest_rise(waves, "i(vmeas)", release, first_edge, slope_span) * 1e-6}
 
 
 def power_figures(folder, vdd):
@@ -76,14 +83,12 @@ def power_figures(folder, vdd):
     start, stop = schedule["marks"]["window"]
     power = measure.mean_current(waves, "i(vmeas)", start, stop) * vdd
     cell = abs(average(waves, "i(vfix)", start, stop))
-    widths = []
-    for edge in range(5, 15):
-        rise = crossing(waves, "xdut.wl0", vdd / 2, True, edge * schedule["period"])
-        widths.append(crossing(waves, "xdut.wl0", vdd / 2, False, rise) - rise)
+    widths = measure.word_line_widths(waves, schedule, vdd, start, stop)
     t_wl = sum(widths) / len(widths)
-    clamps = 8 * cell * t_wl * vdd / schedule["period"]
+    clamp_energy = 8 * cell * t_wl * vdd     # eight half-selected columns a read (architecture, Budgets)
     return {"p_read_mw": power * 1e3, "t_wl_ns": t_wl * 1e9, "i_cell_ua": cell * 1e6,
-            "clamp_share_pct": 100 * clamps / power}
+            "clamp_energy_pj": clamp_energy * 1e12,
+            "clamp_share_pct": 100 * clamp_energy / schedule["period"] / power}
 
 
 def pd_current_figures(folder, vdd):
@@ -94,7 +99,8 @@ def pd_current_figures(folder, vdd):
     drift = value_at(waves, "xdut.xp.vddp", stop) - value_at(waves, "xdut.xp.vddp", tail)
     return {"i_pd_ua": current * 1e6, "pd_min_v": measure.lowest(waves, "pd", start, stop),
             "vddp_v": average(waves, "xdut.xp.vddp", start, stop),
-            "vddp_drift_mv": drift * 1e3, "i_start_ua": value_at(waves, "i(vmeas)", 0.0) * 1e6}
+            "vddp_drift_mv": drift * 1e3, "vddp_drift_size_mv": abs(drift) * 1e3,
+            "i_start_ua": value_at(waves, "i(vmeas)", 0.0) * 1e6}
 
 
 # --------------------------------------------------------------------------------------------------
@@ -104,7 +110,8 @@ def figures(bench, folder):
     vdd = supply()
     if re.fullmatch(r"(crit_path|full_array)_\d", bench):
         return checkerboard_figures(folder, vdd, bench)
-    known = {"access": access_figures, "wake": wake_figures, "power": power_figures, "pd_current": pd_current_figures}
+    known = {"access": access_figures, "wake": wake_figures, "power": power_figures, "pd_current": pd_current_figures,
+             "margins": margins.figures}
     if bench not in known:
         raise MeasureError(f"no figures are known for a bench named {bench}")
     return known[bench](folder, vdd)

@@ -166,6 +166,35 @@ def lowest(waves, name, start, stop):
     return extreme(waves, name, start, stop, lowest=True)
 
 
+def highest(waves, name, start, stop):
+    return extreme(waves, name, start, stop, lowest=False)
+
+
+def steepest_rise(waves, name, start, stop, span):
+    """The largest rise of the vector over any `span` seconds between start and stop, over span: a slope
+    taken across a span, since a slope between the simulator's own points follows its step sizes."""
+    time = waves["time"]
+    if span <= 0 or not (time[0] <= start < stop - span and stop <= time[-1]):
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s does not hold a span of {span:.4g} s inside the run")
+    moments = [start] + [t for t in time if start < t < stop - span] + [stop - span]
+    return max(value_at(waves, name, t + span) - value_at(waves, name, t) for t in moments) / span
+
+
+def word_line_widths(waves, schedule, vdd, start, stop):
+    """The width at half the supply of the selected word line of each read whose edge lies in the window.
+    A read whose word line does not pulse after its edge fails."""
+    widths = []
+    for read in schedule["reads"]:
+        if not start <= read["edge_time"] < stop:
+            continue
+        line = f"xdut.wl{row_of(read['address'])}"
+        rise = crossing(waves, line, vdd / 2, True, read["edge_time"], read["sample_time"])
+        widths.append(crossing(waves, line, vdd / 2, False, rise, read["sample_time"]) - rise)
+    if not widths:
+        raise MeasureError("no read edge lies in the window")
+    return widths
+
+
 def mean_current(waves, current, start, stop):
     """The mean current into the macro's VDD pin, in amperes. The benches meter it with a 0 V source
     whose + node is the supply side, so ngspice's i(V) is positive when the macro draws current;
@@ -176,4 +205,5 @@ def mean_current(waves, current, start, stop):
     return mean
 
 
-__all__ = ["bit_errors", "latest_q_time", "worst_access", "signed_split", "held_bit_line_low", "wake_time", "sequencer_timing", "lowest", "mean_current", "vector"]
+__all__ = ["bit_errors", "latest_q_time", "worst_access", "signed_split", "held_bit_line_low", "wake_time", "sequencer_timing", "lowest", "highest", "steepest_rise",
+           "word_line_widths", "mean_current", "vector"]
