@@ -12,6 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from sramlib import margins  # noqa: E402
 from sramlib.waves import MeasureError, read_wrdata, vector  # noqa: E402
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -130,6 +131,27 @@ def offset_histogram(run):
     axes.set_ylabel("samples")
     axes.set_title(f"Sense-amplifier offset, {len(offsets)} mismatch samples at tt (extracted)")
     save(figure, "offset_histogram.png")
+
+
+def bitcell_butterfly(run):
+    # The run of signoff/bitcell.toml: its typical corner and the corner of its smallest lobe
+    high, low = row_values(run, "snm_q_high"), row_values(run, "snm_q_low")
+    worst = min(high, key=lambda corner: min(high[corner], low[corner]))
+    figure, axes = plt.subplots(figsize=(4.8, 5.6))
+    for corner, color in (("tt", "tab:blue"), (worst, "tab:red")):
+        folder = run / "spec" / "bitcell_margins" / corner
+        for name, style in (("snm_q_forced", "-"), ("snm_qb_forced", "--")):
+            sweep = margins.read_sweep(folder / f"{name}.txt")
+            axes.plot(margins.column(sweep, "xcell.q"), margins.column(sweep, "xcell.qb"), style, color=color)
+        axes.plot([], [], color=color, label=f"{corner}: {high[corner]:.0f} mV Q high, {low[corner]:.0f} mV Q low")
+    axes.plot([], [], "-", color="gray", label="QB read, Q forced")
+    axes.plot([], [], "--", color="gray", label="Q read, QB forced")
+    axes.set_xlabel("Q (V)")
+    axes.set_ylabel("QB (V)")
+    axes.set_aspect("equal")
+    axes.set_title("Bit cell read butterfly, WL and bit lines at VDD", fontsize="medium")
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.14), ncol=2, fontsize="small")
+    save(figure, "bitcell_butterfly.png")
 
 
 def save(figure, name):
