@@ -6,7 +6,7 @@ import bisect
 import math
 from pathlib import Path
 
-from .waves import MeasureError
+from .waves import MeasureError, read_columns
 
 SPAN = 0.02   # a forced node must reach within 2 % of the supply of either rail
 
@@ -17,28 +17,10 @@ SPAN = 0.02   # a forced node must reach within 2 % of the supply of either rail
 def read_sweep(path):
     """{name: [values]} from an ngspice wrdata file of a DC sweep with a single scale and a line of
     names; the scale, whatever ngspice calls it, is kept under the key 'sweep'."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read the sweep {path}: {error}") from None
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two sweep points")
-    names = ["sweep"] + [_plain(name) for name in lines[0][1:]]
-    if len(set(names)) != len(names) or any(_is_number(name) for name in lines[0]):
-        raise MeasureError(f"{path}: the first line must name the scale and then distinct vectors, not {lines[0][:4]}")
-    columns = [[] for _ in names]
-    for number, row in enumerate(lines[1:], start=2):
-        if len(row) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(row)} values where {len(names)} are named")
-        try:
-            values = [float(word) for word in row]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in {row[:4]}") from None
-        if not all(map(math.isfinite, values)):
-            raise MeasureError(f"{path}:{number}: a value is not finite")
-        for column, value in zip(columns, values):
-            column.append(value)
+    names, columns = read_columns(path, "sweep")
+    names[0] = "sweep"
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: a vector is named 'sweep'")
     return dict(zip(names, columns))
 
 
@@ -47,19 +29,6 @@ def column(sweep, name):
         return sweep[name.lower()]
     except KeyError:
         raise MeasureError(f"the sweep holds no vector {name}; it holds {sorted(sweep)[:8]}") from None
-
-
-def _plain(name):
-    name = name.lower()
-    return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-
-
-def _is_number(word):
-    try:
-        float(word)
-    except ValueError:
-        return False
-    return True
 
 
 # --------------------------------------------------------------------------------------------------

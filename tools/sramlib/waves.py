@@ -14,18 +14,18 @@ class MeasureError(Exception):
 # --------------------------------------------------------------------------------------------------
 # Reading
 # --------------------------------------------------------------------------------------------------
-def read_wrdata(path):
-    """{name: [values]} with the key 'time', from an ngspice wrdata file with a single scale."""
+def read_columns(path, what="waveforms"):
+    """(names, columns) of an ngspice wrdata file with a single scale and a line of names."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
-        raise MeasureError(f"cannot read the waveforms {path}: {error}") from None
+        raise MeasureError(f"cannot read the {what} {path}: {error}") from None
     if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two time points")
+        raise MeasureError(f"{path}: fewer than two points")
     names = [_plain(name) for name in lines[0]]
-    if names[0] != "time" or len(set(names)) != len(names):
-        raise MeasureError(f"{path}: the first line must name 'time' and then distinct vectors, not {lines[0][:4]}")
+    if len(set(names)) != len(names) or any(_is_number(name) for name in names):
+        raise MeasureError(f"{path}: the first line must name the scale and then distinct vectors, not {lines[0][:4]}")
     columns = [[] for _ in names]
     for number, row in enumerate(lines[1:], start=2):
         if len(row) != len(names):
@@ -38,10 +38,26 @@ def read_wrdata(path):
             raise MeasureError(f"{path}:{number}: a value is not finite")
         for column, value in zip(columns, values):
             column.append(value)
+    return names, columns
+
+
+def read_wrdata(path):
+    """{name: [values]} with the key 'time', from an ngspice wrdata file with a single scale."""
+    names, columns = read_columns(path)
+    if names[0] != "time":
+        raise MeasureError(f"{path}: the first line must name 'time' first, not {names[:4]}")
     time = columns[0]
     if any(later < earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError(f"{path}: time runs backwards")
     return dict(zip(names, columns))
+
+
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
 
 
 def _plain(name):
