@@ -3,7 +3,8 @@
 // =====================================================================================================
 // The defaults are the typical corner's figures (tt, 1.20 V, 27 C) from the block runs of
 // tools/model_check.py (signoff sim signoff/sram.toml model_check --corner tt, extracted slice);
-// model_check gives each corner's own figures to its harness's parameters.
+// model_check gives each corner's own figures to its harness's parameters, and writes them to
+// model/parameters/CORNER.txt.
 `timescale 1ns/1ps
 
 module sram256 #(
@@ -31,6 +32,15 @@ module sram256 #(
     // The window runs from edge - setup to edge + hold; a negative hold ends it before the edge.
     parameter real SETUP_NS         = 0.024,   // inflop behind clkgate
     parameter real HOLD_NS          = 0.016,   // inflop behind clkgate
+
+    // -------------------------------------------------------------------------------------------------
+    // Clock at the pin, ns
+    // -------------------------------------------------------------------------------------------------
+    // The control chain runs an access in CLK high and precharges in CLK low; the macro is verified
+    // at 100 MHz only. An access in a cycle that breaks one of these is lost.
+    parameter real MIN_PERIOD_NS    = 10.0,    // 100 MHz, the specification's clock
+    parameter real MIN_HIGH_NS      = 4.5,     // access to the self-timed word-line end, with margin
+    parameter real MIN_LOW_NS       = 4.5,     // bit-line and data-line precharge, with margin
 
     // -------------------------------------------------------------------------------------------------
     // Power-down and wake-up
@@ -80,6 +90,8 @@ module sram256 #(
     real        address_changed = -1.0e9;
     real        data_changed    = -1.0e9;
     real        edge_time       = -1.0e9;
+    real        fall_time       = -1.0e9;
+    real        rise_before     = -1.0e9;
     logic       edge_ready      = 1'b0;
     logic       edge_write      = 1'b0;
     logic       edge_read       = 1'b0;
@@ -191,9 +203,15 @@ module sram256 #(
         if (serial == read_serial) latched = value;
     endtask
 
+    // A rise closer than the clock's rules to the last rise or fall
+    function automatic bit clock_too_fast(input real now);
+        return now - rise_before < MIN_PERIOD_NS - 1.0e-3 || now - fall_time < MIN_LOW_NS - 1.0e-3;
+    endfunction
+
     always @(posedge CLK) begin : clock_edge
         real  now;
         now          = $realtime;
+        rise_before  = edge_time;
         edge_ready   = WLOFF === 1'b0 && PD === 1'b0 && rail;
         edge_time    = now;
         edge_write   = 1'b0;
@@ -207,6 +225,13 @@ module sram256 #(
                 lose_output();
                 if (WE !== 1'b0) lose_word(address);
             end
+        end
+
+        // Clock period and low time
+        else if (CE !== 1'b0 && clock_too_fast(now)) begin
+            broken("CLK period or low time below the minimum");
+            lose_output();
+            if (WE !== 1'b0) lose_word(address);
         end
 
         // Enable and direction
@@ -249,6 +274,16 @@ module sram256 #(
                 fork deliver(8'hxx, read_serial); join_none
             else
                 fork deliver(memory[address], read_serial); join_none
+        end
+    end
+
+    // An access cut short by an early fall
+    always @(negedge CLK) begin
+        fall_time = $realtime;
+        if ((edge_read || edge_write) && $realtime - edge_time < MIN_HIGH_NS - 1.0e-3) begin
+            broken("CLK high time below the minimum");
+            if (edge_read) lose_output();
+            if (edge_write) lose_word(edge_address);
         end
     end
 

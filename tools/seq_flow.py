@@ -163,16 +163,17 @@ def slacks(work, files, corner):
 def logic_figures(work, files):
     """The logic benches run again on the routed gate netlist (kit cell models, no delays)."""
     figures = {}
-    for bench, name in (("seq_bench", "failures"), ("seq_reset", "unknown_outputs")):
+    for bench, names in (("seq_bench", ("failures",)), ("seq_reset", ("unknown_outputs", "pd_to_wloff_ps"))):
         command = [sys.executable, str(ROOT / "tools" / "seq_sim.py"), bench, "--rtl", str(files["v"]),
                    "--dir", str(work / f"routed_{bench}")]
         done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=TIMEOUT)
         if done.returncode != 0:
             raise FlowError(f"{bench} on the routed netlist failed: {done.stderr.strip()[-300:]}")
         printed = dict(re.findall(r"(?m)^(\w+) = (-?\d+)$", done.stdout))
-        if name not in printed:
-            raise FlowError(f"{bench} on the routed netlist printed no {name}")
-        figures[f"routed_{name}"] = int(printed[name])
+        for name in names:
+            if name not in printed:
+                raise FlowError(f"{bench} on the routed netlist printed no {name}")
+            figures[f"routed_{name}"] = int(printed[name])
     return figures
 
 

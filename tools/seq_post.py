@@ -14,12 +14,13 @@ from sramlib.waves import MeasureError, average, extreme, read_wrdata, value_at 
 # ------------------------------------------------------------------------------------------------
 # Schedule of the deck
 # ------------------------------------------------------------------------------------------------
-# Expected PD, WLOFF, READY at these times (ns): in reset, released, awake, entry held by CE, WLOFF
-# up, PD up, asleep, SLEEP fallen, awake again.
+# Expected PD, WLOFF, READY at these times (ns): in reset, released, PD down at the first fall, awake
+# at the next, entry held by CE, WLOFF up, PD up, asleep, SLEEP fallen, awake again.
 EXPECTED = [
     (20.0,  1, 1, 0),
-    (28.0,  0, 1, 0),
-    (34.0,  0, 0, 1),
+    (28.0,  1, 1, 0),
+    (34.0,  0, 1, 0),
+    (44.0,  0, 0, 1),
     (58.0,  0, 0, 1),
     (64.0,  0, 1, 0),
     (74.0,  1, 1, 0),

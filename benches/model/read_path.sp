@@ -79,8 +79,12 @@ XWWLEN    wlen    0       cparasitic c=8f
 * --------------------------------------------------------------------------------------------------
 * Array
 * --------------------------------------------------------------------------------------------------
-* Real cells: row 15. Every other cell is a lumped off access NMOS on each bit line (storing 0: Q side
-* at VSS, QB side at VDD) and 0.5 fF of wire; word lines carry 0.39 fF a cell.
+* Real cells: row 15, and every cell of the two metered columns 14 and 15, simulated from their
+* extraction with their own wire; the cut's column 15 is real in the same way (array_crit), and lumped
+* loads on a metered column read its split about 15 % low against the cut at ss_hot. Every other cell
+* is a lumped off access NMOS on each bit line (storing 0: Q side at VSS, QB side at VDD) and its wire,
+* the drawn cell's extracted share from cells/bitcell_loads.txt (BL 0.7900 fF, BLB 0.7898 fF, WL
+* 1.3413 fF a cell): 15 cells on each other bit line, 14 on each word line but row 15's.
 * Meters in the discharging side of the cells read: column 14 holds 0 (BL side), column 15 a 1 (BLB)
 VMC14    bl14    bl14m   0
 VMCB15   blb15   blb15m  0
@@ -100,86 +104,107 @@ XR15C12  bl12    blb12   wl15    vddm    0       bitcell
 XR15C13  bl13    blb13   wl15    vddm    0       bitcell
 XR15C14  bl14m   blb14   wl15    vddm    0       bitcell
 XR15C15  bl15    blb15m  wl15    vddm    0       bitcell
+XR0C14   bl14    blb14   wl0     vddm    0       bitcell
+XR0C15   bl15    blb15   wl0     vddm    0       bitcell
+XR1C14   bl14    blb14   wl1     vddm    0       bitcell
+XR1C15   bl15    blb15   wl1     vddm    0       bitcell
+XR2C14   bl14    blb14   wl2     vddm    0       bitcell
+XR2C15   bl15    blb15   wl2     vddm    0       bitcell
+XR3C14   bl14    blb14   wl3     vddm    0       bitcell
+XR3C15   bl15    blb15   wl3     vddm    0       bitcell
+XR4C14   bl14    blb14   wl4     vddm    0       bitcell
+XR4C15   bl15    blb15   wl4     vddm    0       bitcell
+XR5C14   bl14    blb14   wl5     vddm    0       bitcell
+XR5C15   bl15    blb15   wl5     vddm    0       bitcell
+XR6C14   bl14    blb14   wl6     vddm    0       bitcell
+XR6C15   bl15    blb15   wl6     vddm    0       bitcell
+XR7C14   bl14    blb14   wl7     vddm    0       bitcell
+XR7C15   bl15    blb15   wl7     vddm    0       bitcell
+XR8C14   bl14    blb14   wl8     vddm    0       bitcell
+XR8C15   bl15    blb15   wl8     vddm    0       bitcell
+XR9C14   bl14    blb14   wl9     vddm    0       bitcell
+XR9C15   bl15    blb15   wl9     vddm    0       bitcell
+XR10C14  bl14    blb14   wl10    vddm    0       bitcell
+XR10C15  bl15    blb15   wl10    vddm    0       bitcell
+XR11C14  bl14    blb14   wl11    vddm    0       bitcell
+XR11C15  bl15    blb15   wl11    vddm    0       bitcell
+XR12C14  bl14    blb14   wl12    vddm    0       bitcell
+XR12C15  bl15    blb15   wl12    vddm    0       bitcell
+XR13C14  bl14    blb14   wl13    vddm    0       bitcell
+XR13C15  bl15    blb15   wl13    vddm    0       bitcell
+XR14C14  bl14    blb14   wl14    vddm    0       bitcell
+XR14C15  bl15    blb15   wl14    vddm    0       bitcell
 XLBL0    bl0     0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB0    blb0    0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL0    bl0     0       cparasitic c=8f
-XCBB0    blb0    0       cparasitic c=8f
+XCBL0    bl0     0       cparasitic c=11.85f
+XCBB0    blb0    0       cparasitic c=11.847f
 XLBL1    bl1     0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB1    blb1    0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL1    bl1     0       cparasitic c=8f
-XCBB1    blb1    0       cparasitic c=8f
+XCBL1    bl1     0       cparasitic c=11.85f
+XCBB1    blb1    0       cparasitic c=11.847f
 XLBL2    bl2     0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB2    blb2    0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL2    bl2     0       cparasitic c=8f
-XCBB2    blb2    0       cparasitic c=8f
+XCBL2    bl2     0       cparasitic c=11.85f
+XCBB2    blb2    0       cparasitic c=11.847f
 XLBL3    bl3     0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB3    blb3    0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL3    bl3     0       cparasitic c=8f
-XCBB3    blb3    0       cparasitic c=8f
+XCBL3    bl3     0       cparasitic c=11.85f
+XCBB3    blb3    0       cparasitic c=11.847f
 XLBL4    bl4     0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB4    blb4    0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL4    bl4     0       cparasitic c=8f
-XCBB4    blb4    0       cparasitic c=8f
+XCBL4    bl4     0       cparasitic c=11.85f
+XCBB4    blb4    0       cparasitic c=11.847f
 XLBL5    bl5     0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB5    blb5    0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL5    bl5     0       cparasitic c=8f
-XCBB5    blb5    0       cparasitic c=8f
+XCBL5    bl5     0       cparasitic c=11.85f
+XCBB5    blb5    0       cparasitic c=11.847f
 XLBL6    bl6     0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB6    blb6    0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL6    bl6     0       cparasitic c=8f
-XCBB6    blb6    0       cparasitic c=8f
+XCBL6    bl6     0       cparasitic c=11.85f
+XCBB6    blb6    0       cparasitic c=11.847f
 XLBL7    bl7     0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB7    blb7    0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL7    bl7     0       cparasitic c=8f
-XCBB7    blb7    0       cparasitic c=8f
+XCBL7    bl7     0       cparasitic c=11.85f
+XCBB7    blb7    0       cparasitic c=11.847f
 XLBL8    bl8     0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB8    blb8    0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL8    bl8     0       cparasitic c=8f
-XCBB8    blb8    0       cparasitic c=8f
+XCBL8    bl8     0       cparasitic c=11.85f
+XCBB8    blb8    0       cparasitic c=11.847f
 XLBL9    bl9     0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB9    blb9    0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL9    bl9     0       cparasitic c=8f
-XCBB9    blb9    0       cparasitic c=8f
+XCBL9    bl9     0       cparasitic c=11.85f
+XCBB9    blb9    0       cparasitic c=11.847f
 XLBL10   bl10    0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB10   blb10   0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL10   bl10    0       cparasitic c=8f
-XCBB10   blb10   0       cparasitic c=8f
+XCBL10   bl10    0       cparasitic c=11.85f
+XCBB10   blb10   0       cparasitic c=11.847f
 XLBL11   bl11    0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB11   blb11   0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL11   bl11    0       cparasitic c=8f
-XCBB11   blb11   0       cparasitic c=8f
+XCBL11   bl11    0       cparasitic c=11.85f
+XCBB11   blb11   0       cparasitic c=11.847f
 XLBL12   bl12    0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB12   blb12   0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL12   bl12    0       cparasitic c=8f
-XCBB12   blb12   0       cparasitic c=8f
+XCBL12   bl12    0       cparasitic c=11.85f
+XCBB12   blb12   0       cparasitic c=11.847f
 XLBL13   bl13    0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB13   blb13   0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL13   bl13    0       cparasitic c=8f
-XCBB13   blb13   0       cparasitic c=8f
-XLBL14   bl14    0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XLBB14   blb14   0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL14   bl14    0       cparasitic c=8f
-XCBB14   blb14   0       cparasitic c=8f
-XLBL15   bl15    0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XLBB15   blb15   0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL15   bl15    0       cparasitic c=8f
-XCBB15   blb15   0       cparasitic c=8f
-XCWL0    wl0     0       cparasitic c=6.24f
-XCWL1    wl1     0       cparasitic c=6.24f
-XCWL2    wl2     0       cparasitic c=6.24f
-XCWL3    wl3     0       cparasitic c=6.24f
-XCWL4    wl4     0       cparasitic c=6.24f
-XCWL5    wl5     0       cparasitic c=6.24f
-XCWL6    wl6     0       cparasitic c=6.24f
-XCWL7    wl7     0       cparasitic c=6.24f
-XCWL8    wl8     0       cparasitic c=6.24f
-XCWL9    wl9     0       cparasitic c=6.24f
-XCWL10   wl10    0       cparasitic c=6.24f
-XCWL11   wl11    0       cparasitic c=6.24f
-XCWL12   wl12    0       cparasitic c=6.24f
-XCWL13   wl13    0       cparasitic c=6.24f
-XCWL14   wl14    0       cparasitic c=6.24f
-XCWL15   wl15    0       cparasitic c=6.24f
+XCBL13   bl13    0       cparasitic c=11.85f
+XCBB13   blb13   0       cparasitic c=11.847f
+XCWL0    wl0     0       cparasitic c=18.78f
+XCWL1    wl1     0       cparasitic c=18.78f
+XCWL2    wl2     0       cparasitic c=18.78f
+XCWL3    wl3     0       cparasitic c=18.78f
+XCWL4    wl4     0       cparasitic c=18.78f
+XCWL5    wl5     0       cparasitic c=18.78f
+XCWL6    wl6     0       cparasitic c=18.78f
+XCWL7    wl7     0       cparasitic c=18.78f
+XCWL8    wl8     0       cparasitic c=18.78f
+XCWL9    wl9     0       cparasitic c=18.78f
+XCWL10   wl10    0       cparasitic c=18.78f
+XCWL11   wl11    0       cparasitic c=18.78f
+XCWL12   wl12    0       cparasitic c=18.78f
+XCWL13   wl13    0       cparasitic c=18.78f
+XCWL14   wl14    0       cparasitic c=18.78f
 
 * --------------------------------------------------------------------------------------------------
 * Slices, latches, isolation and the framer's register

@@ -10,10 +10,12 @@ module seq_bench;
     // -------------------------------------------------------------------------------------------------
     localparam real PERIOD_NS   = 10.0;
     localparam real LAUNCH_NS   = 0.15;    // framer's flops after CLK rise, as in the transistor benches
+    localparam real INPUT_NS    = 0.5;     // CE and SLEEP settled after CLK rise (datasheet, section 4)
+    localparam real LATE_NS     = 0.5;     // a late CE, after the CLK fall
     localparam real SETTLE_NS   = 1.0;     // outputs settled after an edge
     localparam real COMBINE_NS  = 0.5;     // a combinational response
     localparam real SAMPLE_NS   = 9.0;     // Q read back, after the rise that took the read
-    localparam real RECOVERY_NS = 3.0;     // PD fall to WLOFF fall, at least: VDDP back in 3 ns
+    localparam real RECOVERY_NS = 4.85;    // PD fall to WLOFF fall, at least: row model_rail_recovery
     localparam real RESET_NS    = 2.5;     // a reset asserted after an edge, clear of the checks
     localparam int  TRIES       = 4;       // rises an access may wait before it counts as lost
 
@@ -50,6 +52,8 @@ module seq_bench;
     int reads_checked = 0;
     int sleeps        = 0;
     int resets        = 0;
+    int late_flagged  = 0;
+    int late_refused  = 0;
 
     task automatic fail(input string what);
         failures++;
@@ -68,9 +72,12 @@ module seq_bench;
     real  pd_rose    = -1.0e9;
     real  pd_fell    = -1.0e9;
     real  wloff_rose = -1.0e9;
+    real  first_edge = -1.0e9;    // first CLK edge after the last release
     logic sleep_at_fall, ce_at_fall, wloff_at_fall, reset_at_fall;
 
     always @(posedge CLK) last_rise = $realtime;
+
+    always @(CLK) if (first_edge < reset_rose) first_edge = $realtime;
 
     always @(negedge CLK) begin
         last_fall     = $realtime;
@@ -105,12 +112,26 @@ module seq_bench;
             fail("WLOFF fell at a fall with SLEEP high");
         if (PD !== 1'b0)
             fail("WLOFF fell while PD was high");
-        else if ($realtime - pd_fell < RECOVERY_NS)
+        else if ($realtime - pd_fell < RECOVERY_NS - 1.0e-3)
             fail("WLOFF fell too soon after PD");
     end
 
     // -------------------------------------------------------------------------------------------------
-    // PD: rises a fall after WLOFF, falls with SLEEP
+    // CE and SLEEP: settled INPUT_NS after a rise, taken at the fall
+    // -------------------------------------------------------------------------------------------------
+    logic expect_late = 1'b0;
+
+    always @(CE or SLEEP) begin
+        if ($realtime > 0.0 && RST_N === 1'b1 && $realtime - last_rise > INPUT_NS) begin
+            if (expect_late)
+                late_flagged++;
+            else
+                fail("CE or SLEEP changed later than 0.5 ns after a CLK rise");
+        end
+    end
+
+    // -------------------------------------------------------------------------------------------------
+    // PD: rises a fall after WLOFF, falls with SLEEP or at the first edge after a release
     // -------------------------------------------------------------------------------------------------
     always @(posedge PD) begin
         pd_rose = $realtime;
@@ -130,28 +151,45 @@ module seq_bench;
         pd_fell = $realtime;
         if (SLEEP !== 1'b0)
             fail("PD fell with SLEEP high");
-        else if ($realtime - sleep_fell > COMBINE_NS && $realtime - reset_rose > COMBINE_NS)
-            fail("PD fell later than SLEEP");
+        else if (!(first_edge > reset_rose && $realtime - first_edge <= COMBINE_NS)) begin
+            if ($realtime - reset_rose <= COMBINE_NS)
+                fail("PD fell at a release, before a CLK edge");
+            else if ($realtime - sleep_fell > COMBINE_NS)
+                fail("PD fell later than SLEEP");
+        end
     end
 
+    // A SLEEP that falls as RST_N rises leaves PD to the first edge
     always @(negedge SLEEP) begin
         #(COMBINE_NS);
-        if (RST_N === 1'b1 && SLEEP === 1'b0 && PD !== 1'b0)
+        if (RST_N === 1'b1 && SLEEP === 1'b0 && PD !== 1'b0 && sleep_fell - reset_rose > COMBINE_NS)
             fail("PD did not fall with SLEEP");
+    end
+
+    // A release with SLEEP low: PD falls at the first CLK edge after it
+    always @(posedge RST_N) begin
+        @(CLK);
+        #(COMBINE_NS);
+        if (RST_N === 1'b1 && SLEEP === 1'b0 && PD !== 1'b0)
+            fail("PD did not fall at the first CLK edge after a release");
     end
 
     // -------------------------------------------------------------------------------------------------
     // State after each fall
     // -------------------------------------------------------------------------------------------------
+    // The first fall after a release with no rise between holds WLOFF, as a wake's first edge
     always @(negedge CLK) begin
-        logic sleep, ce, wloff, in_reset;
+        logic sleep, ce, wloff, in_reset, fresh;
         sleep = sleep_at_fall;
         ce    = ce_at_fall;
         wloff = wloff_at_fall;
         in_reset = reset_at_fall !== 1'b1;
+        fresh    = reset_rose > last_rise;
         #(SETTLE_NS);
         if (!in_reset && RST_N === 1'b1) begin
-            if (sleep === 1'b0 && (WLOFF !== 1'b0 || PD !== 1'b0))
+            if (fresh && sleep === 1'b0 && (WLOFF !== 1'b1 || PD !== 1'b0))
+                fail("no release at the first fall after a reset: PD low, WLOFF high");
+            else if (!fresh && sleep === 1'b0 && (WLOFF !== 1'b0 || PD !== 1'b0))
                 fail("no wake at the first fall with SLEEP low");
             if (sleep === 1'b1 && ce === 1'b0 && WLOFF !== 1'b1)
                 fail("no entry at a fall with SLEEP high and CE low");
@@ -198,7 +236,7 @@ module seq_bench;
 
     always @(posedge CLK) begin
         #(SETTLE_NS);
-        held = RST_N === 1'b1 && SLEEP === 1'b1 && PD === 1'b1 && pd_rose < last_rise;
+        held = RST_N === 1'b1 && SLEEP === 1'b1 && PD === 1'b1 && pd_rose < last_rise && reset_rose < last_rise;
     end
 
     always @(negedge SLEEP or negedge RST_N) held = 1'b0;
@@ -319,6 +357,37 @@ module seq_bench;
         end
     endtask
 
+    // A CE presented LATE_NS after the fall, against the rule: the sequencer took CE low at the fall
+    // and entered, and the model refuses the write at the next rise and loses the word. The word is
+    // written again as the framer wakes the macro.
+    task automatic late_enable(input logic [4:0] where, input logic [7:0] data);
+        int violations_before;
+        SLEEP = 1'b1;
+        CE    = 1'b0;
+        @(negedge CLK);
+        #(LATE_NS);
+        violations_before = macro.violations;
+        expect_late       = 1'b1;
+        CE                = 1'b1;
+        WE                = 1'b1;
+        A                 = where;
+        D                 = data;
+        @(posedge CLK);
+        #(LAUNCH_NS);
+        expect_late       = 1'b0;
+        if (WLOFF !== 1'b1)
+            fail("late CE: no entry at the fall before it");
+        if (taken)
+            fail("late CE: the write was taken");
+        if (macro.violations != violations_before + 1)
+            fail("late CE: the model did not refuse the write");
+        else
+            late_refused++;
+        reference[where] = 8'hxx;
+        idle(2, 1'b1);
+        access(1'b1, where, data, 1'b0);
+    endtask
+
     // Entry with SLEEP, a stay, and a wake with a read presented as SLEEP falls
     task automatic sleep_and_wake(input int stay);
         sleeps++;
@@ -367,6 +436,11 @@ module seq_bench;
         for (int word = 0; word < 32; word++) write_word(word[4:0], $random(seed));
         read_all();
         traffic(200);
+
+        // A late CE, against the rule, then the word read back
+        late_enable(5'd9, 8'h5A);
+        read_word(5'd9);
+        read_all();
 
         // Sleep and wake, retained data read back
         sleep_and_wake(1);
@@ -432,8 +506,13 @@ module seq_bench;
         idle(2, 1'b0);
         if (reads_checked < 600) fail($sformatf("only %0d reads checked", reads_checked));
         if (sleeps < 20 || resets < 10) fail("fewer sleeps or resets than planned");
-        failures += macro.violations;
-        $display("model_violations = %0d", macro.violations);
+        if (late_flagged != 1 || late_refused != 1)
+            fail($sformatf("late CE flagged %0d times and refused %0d times, not once each", late_flagged,
+                           late_refused));
+        failures += macro.violations - late_refused;
+        $display("model_violations = %0d", macro.violations - late_refused);
+        $display("late_ce_flagged = %0d", late_flagged);
+        $display("late_ce_refused = %0d", late_refused);
         $display("reads_checked = %0d", reads_checked);
         $display("sleeps = %0d", sleeps);
         $display("resets = %0d", resets);

@@ -13,6 +13,7 @@ module seq_reset;
     localparam real SAMPLE_NS = 0.25;    // outputs sampled this often once reset is applied
     localparam real OFFSET_NS = 0.07;    // grid clear of every stimulus time
     localparam real SETTLE_NS = 0.5;     // reset state reached after RST_N falls
+    localparam real RAIL_NS   = 4.85;    // VDDP back after PD falls, at most: row model_rail_recovery
 
     // -------------------------------------------------------------------------------------------------
     // Sequencer
@@ -68,6 +69,33 @@ module seq_reset;
     always @(PD or WLOFF or READY) begin
         #0;
         if (applied) sample();
+    end
+
+    // -------------------------------------------------------------------------------------------------
+    // PD's fall to WLOFF's fall, against the rail's recovery
+    // -------------------------------------------------------------------------------------------------
+    // Taken a picosecond after WLOFF falls, so that a PD falling at the same edge counts as a zero gap.
+    real pd_fell       = -1.0e9;
+    real least_gap     = 1.0e9;
+    int  wloff_falls   = 0;
+    int  early_wloff   = 0;
+
+    always @(negedge PD) pd_fell = $realtime;
+
+    always @(negedge WLOFF) begin
+        real gap;
+        #0.001;
+        if (applied && RST_N === 1'b1) begin
+            gap = PD === 1'b0 ? $realtime - 0.001 - pd_fell : 0.0;
+            if (gap < 0.0) gap = 0.0;
+            wloff_falls++;
+            if (gap < least_gap) least_gap = gap;
+            if (gap < RAIL_NS - 1.0e-3) begin
+                early_wloff++;
+                $display("seq_reset: %0.3f ns: WLOFF fell %0.3f ns after PD, before the rail recovers", $realtime - 0.001,
+                         gap);
+            end
+        end
     end
 
     // -------------------------------------------------------------------------------------------------
@@ -132,8 +160,13 @@ module seq_reset;
         end
         repeat (4) cycle(1'b0, 1'b0);
 
+        // a bench that saw no WLOFF fall measured no gap
+        if (wloff_falls == 0) least_gap = 0.0;
         $display("resets = %0d", resets);
         $display("reset_state_errors = %0d", reset_state_errors);
+        $display("wloff_falls = %0d", wloff_falls);
+        $display("early_wloff = %0d", early_wloff);
+        $display("pd_to_wloff_ps = %0d", $rtoi(least_gap * 1.0e3 + 0.5));
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end

@@ -19,8 +19,9 @@ VMEAS   vbus    vddm    0
 * Framer
 * --------------------------------------------------------------------------------------------------
 * CLK with 100 ps edges, rising at 5 ns + k 10 ns; the inputs change 150 ps after a rise. Reset is
-* released after the rise at 25 ns; SLEEP rises during an access (CE high to 55 ns), so WLOFF rises at
-* the fall at 60 ns and PD at 70 ns; SLEEP falls after the rise at 315 ns.
+* released after the rise at 25 ns: PD falls at the fall at 30 ns and WLOFF at 40 ns. SLEEP rises during
+* an access (CE high to 55 ns), so WLOFF rises at the fall at 60 ns and PD at 70 ns; SLEEP falls after
+* the rise at 315 ns.
 VCLK    clk     0       PULSE(0 {vdd} 5n 100p 100p 4.9n 10n)
 VRST    rst_n   0       PWL(0 0 25.15n 0 25.25n {vdd})
 VSLEEP  sleep   0       PWL(0 0 45.15n 0 45.25n {vdd} 315.15n {vdd} 315.25n 0)
