@@ -1,7 +1,7 @@
 * ==================================================================================================
 * crit_path_part.sp: one pattern over the critical row and column
 * ==================================================================================================
-* tools/split_bench.py runs two copies side by side, one for each stim/crit_path_N.inc.
+* tools/split_bench.py runs two copies one after another, one for each stim/crit_path_N.inc.
 
 * --------------------------------------------------------------------------------------------------
 * Cells and stimulus

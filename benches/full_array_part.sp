@@ -1,7 +1,7 @@
 * ==================================================================================================
 * full_array_part.sp: one part of the whole-array run, sram256
 * ==================================================================================================
-* tools/split_bench.py runs four copies side by side, one for each stim/full_array_N.inc.
+* tools/split_bench.py runs four copies one after another, one for each stim/full_array_N.inc.
 
 * --------------------------------------------------------------------------------------------------
 * Cells and stimulus

@@ -80,7 +80,7 @@ falls through CK in 2 gates; the precharge group (PRE0_N, PRE1_N, PRED_N) uses C
 more stages, so SAS (the SR latch's strobe) closes before PRED_N resets SO/SOB.
 
 ## 8. Bench stimulus (`tools/gen_stimulus.py`)
-Coverage of the stimulus: crit_path's two decks (checkerboard and inverse, run side by side) cover
+Coverage of the stimulus: crit_path's two decks (checkerboard and inverse, run one after another) cover
 17 words, word 30 and the odd words whose bit 7 is column 15, each written and read once; along the
 odd words the data toggles every cycle (the checkerboard alternates by row), and A0 toggles between
 word 30 and its neighbours. full_array reads every word twice at typical; the access bench toggles A0

@@ -15,7 +15,22 @@ layout and the other blocks as schematics.
   0 V, so the word line glitched at t = 0 and the measure triggered on it. Fix: initial conditions go
   through the operating point (no `uic`), and the measure starts after the set-up.
 - **Longer cell devices leaked more, not less, at ff_hot** (3.1 nA a cell at L = 0.13 um, 5.1 nA at
-  0.18 um, 9.2 nA at 0.26 um, operating point). The cell stays at minimum length.
+  0.18 um, 9.2 nA at 0.26 um, operating point, all six devices lengthened). The NMOS stay at minimum
+  length; the pull-up's longer L below leaks less.
+- **The schematic cell was hard to write.** A DC sweep of a flat copy of the first cell (pull-down
+  0.50/0.13, pull-up 0.15/0.13, access 0.30/0.13) flipped only below 185 mV on BL at sf_cold with WL
+  60 mV under VDD, 0.17 VDD against the plan's 0.2 VDD; its read SNM was 178 mV at fs, 1.08 V, 105 C
+  (2026-12-25, 08:25 UTC, outside the project's benches). Cause: the minimum pull-up against a
+  minimum-length access device. Fix: the pull-up's L went to 0.25 um, which weakens it, and the
+  pull-down to 0.60 um to win back the read margin that the weaker pull-up costs. Among the eight
+  sizings swept the kept one gave 255 mV (0.236 VDD) and 160 mV at ff, 1.08 V, 105 C, and leaked
+  4.0 nA at ff_hot against 4.4 nA (operating point, bit lines at 0 V). The project's bench,
+  `benches/bitcell_margins.sp`, gives 0.237 VDD at sf_cold and 160.1 mV at ff_low_hot on the extracted cell (`signoff run signoff/bitcell.toml --only spec`, 08:50 UTC).
+- **A lobe that closes reads negative,** and a sigma over a negative mean meets a lone max. The two read
+  margin spread rows carry `min = 0` beside their `max`.
+- **The 6-sigma rows measure from zero, not from the 0.2 VDD floor.** At sf_cold 2 of 80 write seeds
+  (schematic, both sides) fell below 0.2 VDD, about 2.3 sigma under a mean of 14 sigma; at ff_low_hot
+  the 120 mV read floor sits about 3.2 sigma under the mean. Both rows are met as written.
 
 ## 3. Control and clocking
 - **Hold race at ss_cold (`ctrl_timing`).** The clock gate (187 ps in a first cut) took longer than the
@@ -163,6 +178,25 @@ layout and the other blocks as schematics.
   (tt, 22:08 UTC): the isolation NOR passes QIB as soon as PD falls, while the output latch is still
   coming up with VDDP. Not fixed: Q is defined only from an access time after the first read, which the
   datasheet states as a rule; isolating Q on WLOFF in place of PD would hold it until the rail is up.
+
+- **A late CE was lost.** The sequencer takes CE and SLEEP at the CLK fall, so a CE settling after the
+  fall meets an entry already made: WLOFF rose and the write at the next rise was refused (RTL and routed
+  netlist). Fix: the datasheet's rule (CE and SLEEP from the framer's flops, settled 0.5 ns after the
+  rise) and a late-CE case in `seq_bench`, which the bench flags and the model refuses.
+- **A reset released shortly before a CLK fall dropped WLOFF 0 to 3.5 ns after PD** (26 falls in
+  `seq_reset` on the old RTL), before VDDP recovers. Cause: the reset state equalled the asleep state,
+  so PD fell at the release and WLOFF at the next fall. Fix: reset leaves `asleep` low, PD holds until
+  the first CLK edge after the release, and WLOFF falls only at a fall with PD already low; `seq_reset`
+  prints the least PD-to-WLOFF gap, 4850 ps on the RTL and on the routed netlist.
+- **The flow's mapping of that logic leaked 0.303 to 0.331 uA asleep at ff_hot** (`seq_sleep`), over
+  the 0.3 uA share. Cause: one flop stored 1 while asleep, and the flow added and upsized gates. Fix:
+  flops that reset low and kit gates instantiated in the RTL, 17 cells, 0.2827 uA.
+- **The model accepted any clock:** a 1 ns period read and wrote correctly. Fix: a period of at least
+  10 ns and CLK high and low each at least 4.5 ns, else the access is lost (Q unknown).
+- **With the drawn cell, the model's split read 13 to 15 % under the cut's at ss_hot.** Cause: the
+  read-path block run had lumped loads on the two columns it measures, while the cut's column 15 is real
+  cells. Fix: columns 14 and 15 real in `benches/model/read_path.sp`, with the other lines' wire from
+  `cells/bitcell_loads.txt`: 0.73 % at ss_hot.
 
 ## 7. Run time and CPU
 The table gives each bench's runs in run E, the `.ci/run` on a clean clone of 2026-12-24 started 18:48
