@@ -30,9 +30,27 @@ check-generated:
 # --------------------------------------------------------------------------------------------------
 # Layout
 # --------------------------------------------------------------------------------------------------
-# The drawn sense slice: GDS under build/layout/, never committed, from its committed script
+# The drawn sense slice, bit cell, its 3 x 3 tile (with the tile's schematic) and the 16 x 16 array:
+# GDS under build/layout/, never committed, from their committed scripts. The kit's PCell library
+# writes a fixed file name in the temporary directory, so each build gets its own TMPDIR.
+LAYOUT_KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sense_slice.py
+	mkdir -p build/layout/tmp_slice build/layout/tmp_cell build/layout/tmp_tile build/layout/tmp_array
+	TMPDIR=build/layout/tmp_slice $(LAYOUT_KLAYOUT) -r layout/sense_slice.py
+	TMPDIR=build/layout/tmp_cell $(LAYOUT_KLAYOUT) -r layout/bitcell.py
+	TMPDIR=build/layout/tmp_tile $(LAYOUT_KLAYOUT) -rd rows=3 -rd cols=3 -rd name=bitcell_tile -r layout/array.py
+	TMPDIR=build/layout/tmp_array $(LAYOUT_KLAYOUT) -r layout/array.py
+	$(PYTHON) tools/gen_array.py --tile build/layout/bitcell_tile.sp
+
+# Per-cell loads of the drawn cell from the centre of its extracted 3 x 3 tile: loads-fresh writes
+# build/layout/bitcell_loads.txt, loads also renews the committed cells/bitcell_loads.txt.
+.PHONY: loads loads-fresh
+loads-fresh: layout
+	signoff extract signoff/array.toml bitcell_tile
+	$(PYTHON) tools/bitcell_loads.py build/extracted/bitcell_tile.spice build/layout/bitcell_loads.txt
+
+loads: loads-fresh
+	cp build/layout/bitcell_loads.txt cells/bitcell_loads.txt
 
 # --------------------------------------------------------------------------------------------------
 # Tests and sign-off
@@ -76,7 +94,8 @@ plots:
 	$(PYTHON) tools/plots.py build/signoff/sram
 
 datasheet:
-	$(PYTHON) tools/datasheet.py --run "$(RUN)" build/signoff/sram build/signoff/slice
+	$(PYTHON) tools/datasheet.py --run "$(RUN)" build/signoff/sram build/signoff/slice build/signoff/bitcell \
+	  build/signoff/array
 
 # Everything built
 clean:

@@ -72,7 +72,8 @@ XCSOB SOB VSS cparasitic c=1f
 * --------------------------------------------------------------------------------------------------
 * Bit-line loads
 * --------------------------------------------------------------------------------------------------
-* 16 cells a column, word lines at VSS, and 8 fF of wire; column 1 unselected and clamped
+* 16 cells a column, word lines at VSS; the drawn cells carry their own wire (their extraction).
+* Column 1 unselected and clamped
 XA0_0  BL0 BLB0 VSS VDD VSS bitcell
 XA0_1  BL0 BLB0 VSS VDD VSS bitcell
 XA0_2  BL0 BLB0 VSS VDD VSS bitcell
@@ -89,8 +90,6 @@ XA0_12 BL0 BLB0 VSS VDD VSS bitcell
 XA0_13 BL0 BLB0 VSS VDD VSS bitcell
 XA0_14 BL0 BLB0 VSS VDD VSS bitcell
 XA0_15 BL0 BLB0 VSS VDD VSS bitcell
-XCW0  BL0  VSS cparasitic c=8f  ; bit-line wire, 0.5 fF a cell
-XCWB0 BLB0 VSS cparasitic c=8f
 XA1_0  BL1 BLB1 VSS VDD VSS bitcell
 XA1_1  BL1 BLB1 VSS VDD VSS bitcell
 XA1_2  BL1 BLB1 VSS VDD VSS bitcell
@@ -107,8 +106,6 @@ XA1_12 BL1 BLB1 VSS VDD VSS bitcell
 XA1_13 BL1 BLB1 VSS VDD VSS bitcell
 XA1_14 BL1 BLB1 VSS VDD VSS bitcell
 XA1_15 BL1 BLB1 VSS VDD VSS bitcell
-XCW1  BL1  VSS cparasitic c=8f  ; bit-line wire, 0.5 fF a cell
-XCWB1 BLB1 VSS cparasitic c=8f
 
 * --------------------------------------------------------------------------------------------------
 * Stored data

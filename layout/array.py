@@ -1,0 +1,121 @@
+# ==================================================================================================
+# array.py: bit-cell array by abutment of mirrored cells
+# ==================================================================================================
+# Usage: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/array.py
+# reads build/layout/bitcell.gds (layout/bitcell.py) and writes build/layout/array16x16.gds;
+# -rd rows=3 -rd cols=3 -rd name=bitcell_tile writes the 3 x 3 tile build/layout/bitcell_tile.gds,
+# -rd plot=1 also draws doc/array_layout.png.
+import os
+
+import klayout.db as db
+
+# --------------------------------------------------------------------------------------------------
+# Sizes and tracks
+# --------------------------------------------------------------------------------------------------
+ROWS = int(globals().get("rows") or 16)
+COLS = int(globals().get("cols") or 16)
+NAME = globals().get("name") or "array16x16"
+
+PIN        = 0.20      # pin squares at the edges
+
+LAYERS = {
+    "Metal2": (10, 0), "Metal3": (30, 0),
+    "M1pin": (8, 2), "M2pin": (10, 2), "M3pin": (30, 2), "prBoundary": (189, 4),
+}
+
+# --------------------------------------------------------------------------------------------------
+# Build
+# --------------------------------------------------------------------------------------------------
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+layout = db.Layout()
+layout.read(os.path.join(root, "build", "layout", "bitcell.gds"))
+cell = layout.cell("bitcell")
+if cell is None:
+    raise RuntimeError("build/layout/bitcell.gds holds no cell bitcell")
+L = {name: layout.layer(*ld) for name, ld in LAYERS.items()}
+
+# Tracks from the cell's own labels, which then go: they would name every column's bit line alike in
+# the flattened array.
+labels = {}
+for name in ("M1pin", "M2pin", "M3pin"):
+    for shape in cell.shapes(L[name]).each():
+        if shape.is_text():
+            labels[shape.text_string] = shape.dtext.trans.disp
+    cell.shapes(L[name]).clear()
+X_BL, Y_WL = labels["BL"].x, labels["WL"].y
+
+box_cell = cell.dbbox_per_layer(L["prBoundary"])
+WIDTH, HEIGHT = box_cell.width(), box_cell.height()
+top = layout.create_cell(NAME)
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(L[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(layer, text, x, y):
+    """A port: a pin square with its text, over a square of its metal in the top cell."""
+    for drawn in (layer, {"M2pin": "Metal2", "M3pin": "Metal3"}[layer]):
+        box(drawn, x - PIN / 2, y - PIN / 2, x + PIN / 2, y + PIN / 2)
+    top.shapes(L[layer]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+# Odd columns mirrored left to right, odd rows top to bottom: neighbours share their edges
+for r in range(ROWS):
+    for c in range(COLS):
+        flip_x, flip_y = c % 2 == 1, r % 2 == 1
+        rotation = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M90,
+                    (False, True): db.DTrans.M0, (True, True): db.DTrans.R180}[(flip_x, flip_y)]
+        x = (c + 1) * WIDTH if flip_x else c * WIDTH
+        y = (r + 1) * HEIGHT if flip_y else r * HEIGHT
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, db.DVector(x, y))))
+
+
+def column_x(c, local):
+    """Array x of a cell-local x in column c."""
+    return (c + 1) * WIDTH - local if c % 2 else c * WIDTH + local
+
+
+def row_y(r, local):
+    return (r + 1) * HEIGHT - local if r % 2 else r * HEIGHT + local
+
+
+# --------------------------------------------------------------------------------------------------
+# Ports and boundary
+# --------------------------------------------------------------------------------------------------
+# Bit lines at the lower edge, word lines at the left edge. The cells' Metal2 shields join the rails
+# of every row pair (each n-well stripe holds two rows): VSS on the even column edges, VDD on the odd
+# ones; the supplies are labelled on the first two at the lower edge.
+for c in range(COLS):
+    label("M2pin", f"BL{c}", column_x(c, X_BL), PIN / 2)
+    label("M2pin", f"BLB{c}", column_x(c, WIDTH - X_BL), PIN / 2)
+for r in range(ROWS):
+    label("M3pin", f"WL{r}", PIN / 2, row_y(r, Y_WL))
+label("M2pin", "VSS", 0.0, PIN / 2)
+label("M2pin", "VDD", WIDTH, PIN / 2)
+box("prBoundary", 0.0, 0.0, COLS * WIDTH, ROWS * HEIGHT)
+
+# --------------------------------------------------------------------------------------------------
+# Output
+# --------------------------------------------------------------------------------------------------
+gds = os.path.join(root, "build", "layout", f"{NAME}.gds")
+if "out" in globals() and out:  # noqa: F821 (set by klayout -rd out=PATH)
+    gds = os.path.abspath(out)  # noqa: F821
+os.makedirs(os.path.dirname(gds), exist_ok=True)
+layout.write(gds, db.SaveLayoutOptions())
+bbox = top.dbbox()
+print(f"{NAME}: {ROWS} x {COLS} cells of {WIDTH:.3f} x {HEIGHT:.3f} um, {bbox.width():.2f} um x "
+      f"{bbox.height():.2f} um, written to {gds}")
+
+if "plot" in globals() and plot not in ("", "0"):  # noqa: F821 (set by klayout -rd plot=1)
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"].split(":")[0], "tech", "sg13g2.lyp"))
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.max_hier()
+    view.zoom_box(db.DBox(bbox.left - 0.5, bbox.bottom - 0.5, bbox.right + 0.5, bbox.top + 0.5))
+    png = os.path.join(root, "doc", "array_layout.png")
+    view.save_image(png, 480, int(480 * (bbox.height() + 1.0) / (bbox.width() + 1.0)))
+    print(f"picture written to {png}")
