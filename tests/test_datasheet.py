@@ -60,6 +60,15 @@ class Fields(unittest.TestCase):
                                       "best {{extreme access min .3f}}", datasheet.read_values([folder]), [folder], "X")
             self.assertEqual(text, "3.110 at ss_hot, best 1.876")
 
+    def test_inverse_of_a_row(self):
+        lines = "row,where,value,unit,netlist\nspread,sf_cold,0.125,,schematic\nflat,tt,0.0,,schematic\n"
+        with tempfile.TemporaryDirectory() as root:
+            folder = run_folder(root, lines)
+            values = datasheet.read_values([folder])
+            self.assertEqual(datasheet.fill("{{inverse spread sf_cold .2f}}", values, [folder], "X"), "8.00")
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.fill("{{inverse flat tt .2f}}", values, [folder], "X")
+
     def test_extreme_needs_a_format(self):
         with tempfile.TemporaryDirectory() as root:
             folder = run_folder(root)

@@ -19,9 +19,10 @@ END      = "<!-- end of results -->\n"
 
 # {{row NAME WHERE FORMAT}}, {{fig BENCH.FIGURE CORNER FORMAT}}, {{margin NAME max|min LIMIT FORMAT}},
 # {{worst NAME max|min}} (the corner of the worst value), {{extreme NAME max|min FORMAT}} (the worst value),
-# {{largest NAME CORNER FORMAT}} (the largest of a row's mismatch samples), {{goal NAME FORMAT}} (a goal's
-# figure in report.json), {{run}}
-FIELD = re.compile(r"\{\{\s*(row|fig|margin|worst|extreme|largest|goal|run)\b([^}]*)\}\}")
+# {{largest NAME CORNER FORMAT}} (the largest of a row's mismatch samples), {{inverse NAME CORNER FORMAT}}
+# (one over a row's value: a mean in sigmas from a sigma over mean), {{goal NAME FORMAT}} (a goal's figure
+# in report.json), {{run}}
+FIELD = re.compile(r"\{\{\s*(row|fig|margin|worst|extreme|largest|inverse|goal|run)\b([^}]*)\}\}")
 
 
 class DatasheetError(Exception):
@@ -131,10 +132,14 @@ def fill(text, values, folders, run):
         if len(words) != 3:
             raise DatasheetError(f"field {match.group(0)} needs a name, a corner and a format")
         name, where, form = words
-        if kind == "row":
+        if kind in ("row", "inverse"):
             if (name, where) not in values:
                 raise DatasheetError(f"no value of row {name} at {where}")
             value = values[(name, where)]
+            if kind == "inverse":
+                if value == 0:
+                    raise DatasheetError(f"row {name} at {where} is 0 and has no inverse")
+                value = 1 / value
         elif kind == "largest":
             if (name, where, "samples") not in values:
                 raise DatasheetError(f"no samples of row {name} at {where}")

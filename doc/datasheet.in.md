@@ -85,7 +85,9 @@ Q      0 0 0 X X X X X X X X X X X X X X X X X X X X===valid=======   t_access a
 The framer keeps these rules; the timed model marks Q unknown when one is broken (section 8). Access and
 wake are rows of the specification, in section 5. Setup and hold are those of the input flops behind the
 clock gate, at the macro's pins, from the model check's block runs at each corner; the rail's recovery
-and READY's lead come from the wake bench, through the routed sequencer.
+and READY's lead come from the wake bench, through the routed sequencer. The sequencer's input windows
+are those its timing is closed for in its flow, the time from PD's fall to WLOFF's fall comes from its
+reset bench, and the clock's limits are those the timed model holds the framer to.
 
 | rule | tt | ss_hot | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|
@@ -93,6 +95,11 @@ and READY's lead come from the wake bench, through the routed sequencer.
 | hold of CE, WE, A, D after CLK rise, ns | {{fig model_check.hold_ns tt .3f}} | {{fig model_check.hold_ns ss_hot .3f}} | {{fig model_check.hold_ns ss_cold .3f}} | {{fig model_check.hold_ns ff_hot .3f}} | {{fig model_check.hold_ns sf_cold .3f}} |
 | VDDP at 95 % after the release, ns | {{fig wake.vddp_95_ns tt .2f}} | {{fig wake.vddp_95_ns ss_hot .2f}} | {{fig wake.vddp_95_ns ss_cold .2f}} | {{fig wake.vddp_95_ns ff_hot .2f}} | {{fig wake.vddp_95_ns sf_cold .2f}} |
 | READY high before the first read's CLK rise, ns | {{fig wake.ready_lead_ns tt .2f}} | {{fig wake.ready_lead_ns ss_hot .2f}} | {{fig wake.ready_lead_ns ss_cold .2f}} | {{fig wake.ready_lead_ns ff_hot .2f}} | {{fig wake.ready_lead_ns sf_cold .2f}} |
+| CE and SLEEP at the sequencer, settled after CLK rise, at most, ns | 0.5 at every corner | | | | |
+| RST_N released after CLK rise, ns | 0.1 to 0.5 at every corner | | | | |
+| PD's fall to WLOFF's fall, least over every release and wake of the reset bench, ps | {{row seq_reset_recovery tt .0f}} (logic) | | | | |
+| CLK period, at least, ns | 10 at every corner | | | | |
+| CLK high, and CLK low, each at least, ns | 4.5 at every corner | | | | |
 
 The rules themselves are these.
 - CE, WE, A and D are launched by the framer's flops on CLK rise, at least the hold time after it, and
@@ -101,10 +108,27 @@ The rules themselves are these.
 - WLOFF changes only while CLK is low, PD rises only with WLOFF high, and WLOFF falls only once VDDP has
   recovered; the sequencer keeps all three.
 - SLEEP is launched just after a CLK rise. Power-down entry waits for a cycle with CE=0.
+- The sequencer takes CE and SLEEP at the CLK fall, so both come from framer flops launched on CLK rise
+  and are settled within the window of the table, well before the fall. A CE that settles after the
+  fall is lost: with SLEEP high the sequencer has taken CE low and raised WLOFF, and the access at the
+  next rise is refused, which the timed model flags, losing the word of a write.
+- CLK runs at 100 MHz, and its period and its high and low times are at least those of the table. The
+  control chain runs an access while CLK is high, to its strobe and the self-timed end of the word line
+  (the read is latched about 3 ns after the rise at the slow corners), and precharges the bit lines and
+  data lines while CLK is low. An access in a cycle that breaks one of these is lost: the model marks Q
+  unknown after a read, and the word unknown after a write.
 - Q is not valid from PD's fall until an access time after the first read: the output latch comes up
   with its rail, and Q may pulse high for about a nanosecond after the release.
 - RST_N is asserted while CLK is low, or in power-down. Asserted while CLK is high in an access, it
   raises WLOFF at once and cuts that access short.
+- RST_N is released by a framer flop just after a CLK rise, within the window of the table, for which
+  the recovery and removal of the sequencer's flops are timed. A release with SLEEP low acts as a wake:
+  PD stays high to the first CLK edge after the release and falls there, and WLOFF falls and READY rises
+  at the CLK fall after that edge, so that VDDP has recovered first; after a release just after a rise,
+  PD falls at the next CLK fall and WLOFF a period later. A release with SLEEP high leaves the macro in
+  power-down. Released at another time, the sequencer still drops WLOFF only once VDDP has recovered
+  (its reset bench releases at every phase of CLK), but its flops are then outside their timed window.
+  While RST_N is low the sequencer's clock runs.
 
 ## 5. Characteristics
 Every row of the specification is listed with its figure at each corner it is judged at. The corners
@@ -154,6 +178,44 @@ mismatch.
 | sa_offset_kat_pos, search with a +20 mV input offset, mV | 18.5 to 21.5 | {{row sa_offset_kat_pos tt .2f}} | | | | |
 | sa_offset_kat_neg, search with a -20 mV input offset, mV | -21.5 to -18.5 | {{row sa_offset_kat_neg tt .2f}} | | | | |
 | slice_so_over_dl, drawn slice alone | at least 0.5 | {{row slice_so_over_dl tt .3f}} | {{row slice_so_over_dl ss_hot .3f}} | {{row slice_so_over_dl ss_cold .3f}} | {{row slice_so_over_dl ff_hot .3f}} | {{row slice_so_over_dl sf_cold .3f}} |
+| wake_inrush_peak, supply current from the release to the first access edge, mA | at most 15 | {{row wake_inrush_peak tt .2f}} | {{row wake_inrush_peak ss_hot .2f}} | {{row wake_inrush_peak ss_cold .2f}} | {{row wake_inrush_peak ff_hot .2f}} | {{row wake_inrush_peak sf_cold .2f}} |
+| wake_inrush_slope, steepest rise of that current over 50 ps, mA/ns | at most 100 | {{row wake_inrush_slope tt .1f}} | {{row wake_inrush_slope ss_hot .1f}} | {{row wake_inrush_slope ss_cold .1f}} | {{row wake_inrush_slope ff_hot .1f}} | {{row wake_inrush_slope sf_cold .1f}} |
+| wake_vdd_min, lowest VDD at the pin after the release, % of the supply | at least 95 | {{row wake_vdd_min tt .2f}} | {{row wake_vdd_min ss_hot .2f}} | {{row wake_vdd_min ss_cold .2f}} | {{row wake_vdd_min ff_hot .2f}} | {{row wake_vdd_min sf_cold .2f}} |
+| pd_settled, VDDP's drift over the power-down window's last tenth, mV | at most 0.5 | | | | {{row pd_settled ff_hot .2g}} | |
+| clamp_energy, the half-selected columns' clamps, pJ a read | at most 0.6 | {{row clamp_energy tt .3f}} | | | | |
+
+The in-rush rows hold the header's turn-on: 15 mA through the bench's 3-ohm supply path is 45 mV, under
+5 % of 1.08 V, and 100 mA/ns across 1 nH of package and grid is 0.1 V of bounce. The clamp row holds the
+plan's budget line for the clamps of the eight half-selected columns, 8 x I_cell x t_WL x VDD.
+
+### 5.1 The bit cell
+The cell's margins are judged on the cell extracted from its layout. The read static noise margin is
+taken on each lobe of the butterfly on its own, with the word line and both bit lines at VDD, at the
+five corners above and at three more where read stability is worst: fs_low_hot (fs, 1.08 V, 105 C),
+ff_low_hot (ff, 1.08 V, 105 C) and fs_high_cold (fs, 1.32 V, -40 C).
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | sf_cold | fs_low_hot | ff_low_hot | fs_high_cold |
+|---|---|---|---|---|---|---|---|---|---|
+| snm_q_high, mV | at least 120 | {{row snm_q_high tt .1f}} | {{row snm_q_high ss_hot .1f}} | {{row snm_q_high ss_cold .1f}} | {{row snm_q_high ff_hot .1f}} | {{row snm_q_high sf_cold .1f}} | {{row snm_q_high fs_low_hot .1f}} | {{row snm_q_high ff_low_hot .1f}} | {{row snm_q_high fs_high_cold .1f}} |
+| snm_q_low, mV | at least 120 | {{row snm_q_low tt .1f}} | {{row snm_q_low ss_hot .1f}} | {{row snm_q_low ss_cold .1f}} | {{row snm_q_low ff_hot .1f}} | {{row snm_q_low sf_cold .1f}} | {{row snm_q_low fs_low_hot .1f}} | {{row snm_q_low ff_low_hot .1f}} | {{row snm_q_low fs_high_cold .1f}} |
+
+The write margin is the highest level of the driven bit line that still flips the cell, with the other
+bit line at VDD and the word line at VDD less the header's 60 mV drop budget, as a share of VDD.
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| write_bl, through BL | at least 0.2 | {{row write_bl tt .3f}} | {{row write_bl ss_hot .3f}} | {{row write_bl ss_cold .3f}} | {{row write_bl ff_hot .3f}} | {{row write_bl sf_cold .3f}} |
+| write_blb, through BLB | at least 0.2 | {{row write_blb tt .3f}} | {{row write_blb ss_hot .3f}} | {{row write_blb ss_cold .3f}} | {{row write_blb ff_hot .3f}} | {{row write_blb sf_cold .3f}} |
+
+Each lobe and each write side is also run over 40 fixed mismatch seeds at its worst corner, and its
+sigma over its mean must be at most 0.1667, a mean of at least 6 sigma.
+
+| row | corner | sigma over mean | mean in sigmas |
+|---|---|---|---|
+| snm_q_high_spread | ff_low_hot | {{row snm_q_high_spread ff_low_hot .4f}} | {{inverse snm_q_high_spread ff_low_hot .1f}} |
+| snm_q_low_spread | ff_low_hot | {{row snm_q_low_spread ff_low_hot .4f}} | {{inverse snm_q_low_spread ff_low_hot .1f}} |
+| write_bl_spread | sf_cold | {{row write_bl_spread sf_cold .4f}} | {{inverse write_bl_spread sf_cold .1f}} |
+| write_blb_spread | sf_cold | {{row write_blb_spread sf_cold .4f}} | {{inverse write_blb_spread sf_cold .1f}} |
 
 ## 6. Margins
 The margins below are the distance from each binding row's worst corner to its limit.
