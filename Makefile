@@ -53,6 +53,25 @@ loads: loads-fresh
 	cp build/layout/bitcell_loads.txt cells/bitcell_loads.txt
 
 # --------------------------------------------------------------------------------------------------
+# Model parameters
+# --------------------------------------------------------------------------------------------------
+# model_check at the five corners, each corner's parameters into build/model/parameters/ (after `make
+# layout`); model-parameters-renew also renews the committed model/parameters/.
+MODEL_CORNERS := tt ss_hot ss_cold ff_hot sf_cold
+MODEL_RUN     := build/model/check
+.PHONY: model-parameters model-parameters-renew
+model-parameters:
+	rm -rf $(MODEL_RUN) build/model/parameters && mkdir -p build/model/parameters
+	signoff sim signoff/sram.toml model_check --corner tt,ss_hot,ss_cold,ff_hot,sf_cold --samples 0 \
+	  --out $(MODEL_RUN)
+	for corner in $(MODEL_CORNERS); do \
+	  cp $(MODEL_RUN)/spec/model_check/$$corner/parameters.txt build/model/parameters/$$corner.txt || exit 1; \
+	done
+
+model-parameters-renew: model-parameters
+	cp build/model/parameters/*.txt model/parameters/
+
+# --------------------------------------------------------------------------------------------------
 # Tests and sign-off
 # --------------------------------------------------------------------------------------------------
 # The project's own tests: generated files up to date, and the bench measurements' unit tests
@@ -91,7 +110,7 @@ crossings: check-generated layout
 # -----------------------------------------------------------------------------------------------------
 # Both from a finished `signoff run` of each configuration, named by RUN
 plots:
-	$(PYTHON) tools/plots.py build/signoff/sram
+	$(PYTHON) tools/plots.py build/signoff/sram build/signoff/bitcell
 
 datasheet:
 	$(PYTHON) tools/datasheet.py --run "$(RUN)" build/signoff/sram build/signoff/slice build/signoff/bitcell \

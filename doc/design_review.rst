@@ -6,9 +6,11 @@ design_review.rst: the design review's findings and their cover
 ========
 
 This table records each finding of the design review of the plan of record ("Design review of the
-plan of record", findings R1 to R9, and its second round, findings L1 to L5), of the review of the
-interface (cases S1 to S5), and of the review of the first cut (repairs C1 to C6). Each row gives the
-failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+plan of record", findings R1 to R9, its second round, findings L1 to L5, and its third round on the
+core drawn to pitch, findings D1 to D5), of the review of the interface (cases S1 to S5), of the review
+of the first cut (repairs C1 to C8), and of the review of the built macro (repairs V1 to V10). Each row
+gives the failing case, its severity, the fix or the reason for none, and the test or run that covers
+it.
 
 Severity is one of three grades. *High* means a wrong bit, a missed limit or a sign-off that cannot
 run. *Medium* means a figure that reads wrong or a margin that is not shown. *Low* means a record or a
@@ -61,8 +63,8 @@ The first table holds the nine findings of the first round.
        MPSA can write back an inverted split.
      - medium
      - Self-timed word-line end after SAE in ``cells/control.sp``.
-     - ``power`` prints ``t_wl_ns`` and ``clamp_share_pct`` at tt; ``full_array`` reads every word
-       twice.
+     - Own row ``clamp_energy`` (``power`` at tt, the plan's 0.6 pJ budget line; see V7);
+       ``full_array`` reads every word twice.
    * - R5
      - CI time not worked out from run cost.
      - low
@@ -76,7 +78,8 @@ The first table holds the nine findings of the first round.
      - high
      - Header sized by its off current at ff_hot (L = 0.20 um); ``pd_current`` takes the current
        through the macro's VDD pin once VDDP has settled.
-     - ``pd_current`` at ff_hot prints ``i_pd_ua``, ``vddp_v`` and ``vddp_drift_mv``.
+     - ``pd_current`` at ff_hot: row ``pd_current`` and own row ``pd_settled`` (VDDP's drift over the
+       window's last tenth, at most 0.5 mV; see V7).
    * - R7
      - The framer's clock keeps running in power-down; clocked current is unbudgeted.
      - high
@@ -258,3 +261,161 @@ The last table holds the repairs that the review of the first cut asked for.
        section 4).
      - Rows ``sa_offset_kat_pos`` and ``sa_offset_kat_neg`` at tt, met in run J (18.87 and -21.15 mV);
        goal ``sa_offset_kat_span``.
+
+6. Findings of the third round: the core drawn to pitch
+=======================================================
+
+The next table holds the third round's findings on the drawn cell, array, slice and core. Run K is the
+``.ci/run`` on a clean clone named in ``doc/datasheet.md``; its figures are in the datasheet and the
+README's table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - D1
+     - A cell whose ties sit in tap rows fails the latch-up rules alone and leaves two floating wells
+       in LVS; the kit excuses this only for its own SRAM cell names.
+     - high
+     - ``layout/bitcell.py`` draws a substrate and an n-well tie on each corner of the cell, whole in
+       the cell and overlapped by its mirrored neighbours; the cell is named ``bitcell``, under the
+       kit's ordinary rules with no SRAM marker.
+     - ``signoff/bitcell.toml``: DRC and LVS of the cell alone; ``signoff/array.toml``: DRC and LVS of
+       the 3 x 3 tile and the 16 x 16 array (run K).
+   * - D2
+     - The 240 CPU-minute budget is not reached by the work as planned (300 measured at the stage's
+       start, about 315 to 335 at its end).
+     - medium
+     - The named cuts (V9): the functional decks load Q with the register's input capacitance, a
+       bench starts one ngspice at a time, the MPSA fault runs once (``signoff/slice.toml``), and
+       ``wake``'s 50 ps step only on a retry; each step's CPU is printed in the CI log.
+     - Run K's CPU per step in its log; ``budget:ci_time`` stays open in ``signoff/pending`` with its
+       figures and the 2-core projection.
+   * - D3
+     - The cell's margins were judged where they are not worst: read stability is worst with fast
+       NMOS at low supply, which no locked corner is; the write margin had no row; WL at VDD in the
+       bench is above the VDDP that drives it.
+     - high
+     - ``benches/bitcell_margins.sp`` on the extracted cell: read SNM at the five locked corners and at
+       fs_low_hot, ff_low_hot and fs_high_cold; write margin with WL at VDD less the header's 60 mV.
+     - Rows ``snm_q_high``, ``snm_q_low`` (``signoff/bitcell.toml``, eight corners) and ``write_bl``,
+       ``write_blb`` (``signoff/sram.toml``, five corners), run K.
+   * - D4
+     - The smaller lobe's mean over sigma is folded, and writing only through BL never sees a cell that
+       fails through BLB.
+     - medium
+     - Each lobe and each write side is recorded for every seed and held on its own to sigma over mean
+       at most 0.1667 (a mean of 6 sigma); a closed lobe reads negative, so the lobes' rows also carry
+       ``min = 0``.
+     - Rows ``snm_q_high_spread``, ``snm_q_low_spread`` (40 seeds at ff_low_hot) and
+       ``write_bl_spread``, ``write_blb_spread`` (40 seeds at sf_cold), run K.
+   * - D5
+     - The cell's height sets the decoder's pitch, which no standard-cell row meets.
+     - medium
+     - The drawn cell's row pitch is 2.20 um; the decoder, its drivers and clamps are to be drawn at it
+       as custom blocks in stage 3.
+     - None yet: open with stage 3 (the decoder's layout abutting the array's WL pins).
+
+7. Repairs found at the review of the built macro
+=================================================
+
+The last table holds the repairs that the review of the built macro asked for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - V1
+     - The sense slice is 23.0 um wide for two columns of 2.84 um cells, so it cannot sit under the
+       array.
+     - high
+     - None yet: the slice is redrawn two cells wide (5.68 um) with the core in the next piece of work.
+     - Open in ``signoff/pending`` (``slice_pitch``).
+   * - V2
+     - The cell behind every bit-line load had never been drawn, and nothing bounded its read
+       stability or writability under mismatch.
+     - high
+     - The cell resized (pull-up L 0.25 um, pull-down 0.60 um), drawn and extracted; every bench of
+       ``signoff/sram.toml`` simulates the extracted cell, and the lumped loads take its extracted
+       share (``cells/bitcell_loads.txt``, held by ``[[rebuilt]]`` in ``signoff/array.toml``).
+     - D1, D3 and D4 above; ``access_budget`` (at most 3.3 ns) and every row of ``signoff/sram.toml``
+       on the extracted cell in run K.
+   * - V3
+     - The sequencer decides entry at a CLK fall, so a CE that settles after the fall loses its
+       access: WLOFF rose and the write at the next rise was refused.
+     - medium
+     - The datasheet's timing rules: CE and SLEEP come from the framer's flops and settle within
+       0.5 ns of the CLK rise.
+     - ``seq_bench`` flags any CE or SLEEP change later than 0.5 ns after a rise and runs one
+       deliberate late CE, which must be flagged and refused (``late_ce_flagged``,
+       ``late_ce_refused``), on the RTL and the routed netlist.
+   * - V4
+     - A reset released shortly before a CLK fall let WLOFF fall 0 to 3.5 ns after PD, before VDDP
+       recovers; ``seq_reset`` counted only unknowns and the reset state.
+     - high
+     - A release acts like a wake: reset leaves ``asleep`` low, PD holds until the first CLK edge after
+       the release and WLOFF falls only at a fall with PD already low; the datasheet states when
+       RST_N may be released.
+     - ``seq_reset.pd_to_wloff_ps`` with rows ``seq_reset_recovery`` and ``seq_routed_recovery`` (at
+       least 4850 ps, the rail's recovery); the patch ``tests/cases/seq_release_wloff_early.patch``
+       fails it.
+   * - V5
+     - The model checked no clock: a 1 ns period read and wrote correctly.
+     - medium
+     - The model requires a period of at least 10 ns and CLK high and low of at least 4.5 ns each; an
+       access in a cycle that breaks one is lost.
+     - ``tests/cases/model_fast_clock.txt``, ``model_short_high.txt`` and ``model_short_low.txt`` are
+       flagged with their messages and read unknown; ``model_clock_limits.txt`` reads right
+       (``tests/test_model_check.py``).
+   * - V6
+     - ``model_access`` compared the model with a cut of the access deck, never with the access row;
+       ``model_split`` equalled the block run's split by construction; the parameters of the other
+       corners existed only in run logs.
+     - medium
+     - A goal holds ``model_access_time`` over ``access`` within 0.9 to 1.1; one parameter set a corner
+       is committed in ``model/parameters/`` and held by ``[[rebuilt]]`` to the set that ``make
+       model-parameters`` writes; row ``model_split_cut`` compares the model's split with the cut's,
+       and ``model_split`` says that it restates the block run.
+     - Goal ``model_access_over_access`` and rows ``model_split_cut`` and ``model_split`` in run K;
+       ``rebuilt`` of ``signoff/sram.toml``.
+   * - V7
+     - ``vddp_drift_mv``, ``vdd_min_v`` and ``clamp_share_pct`` were printed, judged by no row and
+       cited as coverage; the wake's in-rush was reported nowhere.
+     - medium
+     - Own rows ``pd_settled`` (VDDP's drift at most 0.5 mV), ``wake_vdd_min`` (at least 95 % of the
+       supply), ``clamp_energy`` (the plan's 0.6 pJ budget line), ``wake_inrush_peak`` (at most 15 mA)
+       and ``wake_inrush_slope`` (at most 100 mA/ns); the datasheet states them.
+     - The five rows in run K; ``clamp_energy`` is not met (0.71 pJ at tt, ``signoff sim`` of
+       ``power``, 2026-12-25) and stays open in ``signoff/pending`` until the word line ends at SAE
+       (stage 3). The measurements' tests are in ``tests/test_measure.py`` (``InRush``,
+       ``WordLines``).
+   * - V8
+     - ``power`` read row 0 every cycle, so the address flops, the predecoder and a change of word
+       line never switched.
+     - medium
+     - ``power`` reads a new row every cycle, A0 every other read and new data every read; each read's
+       word-line width is taken on its own selected row.
+     - ``read_power`` and ``clamp_energy`` at tt in run K.
+   * - V9
+     - CI's CPU: a 2-core machine cannot land CI (133 min, 259 CPU-min with its affinity set to two
+       cores).
+     - high
+     - The cuts of D2.
+     - Run K's CPU per step; ``budget:ci_time`` in ``signoff/pending``.
+   * - V10
+     - The README pointed elsewhere for its results.
+     - low
+     - The README's table of results (each row's worst figure, limit, margin and corner, and the run),
+       generated with the datasheet by ``tools/datasheet.py`` from ``doc/results.in.md``.
+     - ``tests/test_datasheet.py``; ``make datasheet`` from run K.
+

@@ -7,8 +7,9 @@
 #        python3 tools/model_check.py --check      (fails if that stimulus is not up to date)
 # Block runs give the model's parameters, Icarus runs the model through the transistor cut's
 # read, and the cut gives the transistors' access; anything that cannot run or be measured fails.
-# Each run writes its corner's parameters to build/model/parameters/CORNER.txt, which sign-off holds
-# equal to the committed model/parameters/CORNER.txt.
+# Each run writes its corner's parameters to parameters.txt in its run folder; `make model-parameters`
+# gathers them into build/model/parameters/CORNER.txt, which sign-off holds equal to the committed
+# model/parameters/CORNER.txt.
 import json
 import math
 import os
@@ -28,7 +29,6 @@ from sramlib.runs import environment  # noqa: E402
 ROOT    = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "model"
 MODEL   = ROOT / "model"
-BUILT   = ROOT / "build" / "model" / "parameters"
 ERROR   = re.compile(r"(?im)^(error|.*timestep too small|.*simulation\(s\) aborted|.*no simulations run)")
 
 # Reads compared by the cut: bit 7 of word 31 is the farthest cell (row 15, column 15)
@@ -545,9 +545,9 @@ def main():
         raise MeasureError(f"the model broke {model['model_violations']:.0f} timing rules on the cut's read")
 
     # parameters and parts
+    # the run's own folder: signoff's rebuilt check may read build/ while benches still run
     corner = environment("SIGNOFF_CORNER")
-    BUILT.mkdir(parents=True, exist_ok=True)
-    (BUILT / f"{corner}.txt").write_text(parameter_text(corner, parameters))
+    (folder / "parameters.txt").write_text(parameter_text(corner, parameters))
     for name, value in parameters.items():
         figures[name.lower()] = value
     names = {"i(vmh)": "header", "i(vmd)": "decoder", "i(vmg)": "clock_gate", "i(vmi)": "iso", "i(vms)": "slice",

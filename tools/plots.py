@@ -166,11 +166,13 @@ def save(figure, name):
 # -----------------------------------------------------------------------------------------------------
 def main(arguments):
     run = Path(arguments[0]) if arguments else ROOT / "build" / "signoff" / "sram"
+    cell = Path(arguments[1]) if len(arguments) > 1 else ROOT / "build" / "signoff" / "bitcell"
     try:
         access_over_corners(run)
         read_waveforms(run)
         wake_waveform(run)
         offset_histogram(run)
+        bitcell_butterfly(cell)
     except MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -13,10 +13,16 @@ block of 16 kit standard cells on VDD, turns the framer's SLEEP request into the
 and gives READY.
 
 All figures in this datasheet come from {{run}}, unless a figure names another run. In those runs the
-sense slice is its netlist extracted from its layout (capacitance only), the sequencer is its routed
-netlist with extracted wire loads, and every other block is its transistor schematic with junction
-areas and estimated wire loads; sign-off's own tables call such a mixed netlist "schematic". The model
-figures of section 8 come from the timed model fed by block runs at the same corner.
+bit cell and the sense slice are their netlists extracted from their layouts (capacitance only), the
+cells that the critical-path netlist lumps carry the drawn cell's extracted line loads, the sequencer is
+its routed netlist with extracted wire loads, and every other block is its transistor schematic with
+junction areas and estimated wire loads. The model figures of section 8 come from the timed model fed by
+block runs at the same corner.
+
+The drawn core is the bit cell, 2.84 x 2.20 um (6.25 um2 between its mirror lines) under the kit's
+ordinary logic rules, with its substrate and n-well ties on its corners and Metal2 shields between
+neighbouring columns; the 16 x 16 array of it by abutment, {{row array_area tt .1f}} um2; and the sense
+slice, 23.00 x 24.76 um, not yet at the array's pitch of two cells (5.68 um).
 
 ## 2. Pins
 The macro's pins are these, in the order of its SPICE subcircuit `sram256`.
@@ -286,3 +292,13 @@ The sense amplifier's offset over 40 mismatch samples at tt:
 The drawn sense slice (23.00 x 24.76 um):
 
 ![sense slice layout](sense_slice_layout.png)
+
+The bit cell's read butterfly at tt and at its worst corner, extracted (`signoff/bitcell.toml`):
+
+![bit cell butterfly](bitcell_butterfly.png)
+
+The drawn bit cell and the array:
+
+![bit cell layout](bitcell_layout.png)
+
+![array layout](array_layout.png)
