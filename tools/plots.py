@@ -52,8 +52,9 @@ def sample_offsets(run):
     return offsets
 
 
-def waves_of(run, bench, corner):
-    return read_wrdata(run / "spec" / bench / corner / "waves.txt")
+def waves_of(run, bench, corner, deck=""):
+    # a deck bench writes into its run folder, a one-deck command bench into its deck/ (split_bench.py)
+    return read_wrdata(run / "spec" / bench / corner / deck / "waves.txt")
 
 
 def window(waves, names, start, stop):
@@ -105,7 +106,7 @@ def read_waveforms(run, start=49.5e-9, stop=55.5e-9):
 
 
 def wake_waveform(run, corner="ss_hot"):
-    waves  = waves_of(run, "wake", corner)
+    waves  = waves_of(run, "wake", corner, "deck")
     time   = vector(waves, "time")
     names  = ["clk", "sleep", "pd", "ready", "xdut.xp.vddp", "q0"]
     picked = window(waves, names, 25e-9, min(time[-1], 50e-9))

@@ -9,7 +9,7 @@ cross-coupled PMOS pair sit on the selected data lines, so its outputs split bef
 
 Between bursts the macro removes its periphery rail VDDP through a PMOS header, keeps its data in the
 array on VDD, and wakes within a clock cycle and an access. The power-down sequencer `pwr_seq`, a
-block of 16 kit standard cells on VDD, turns the framer's SLEEP request into the macro's PD and WLOFF
+block of 17 kit standard cells on VDD, turns the framer's SLEEP request into the macro's PD and WLOFF
 and gives READY.
 
 All figures in this datasheet come from {{run}}, unless a figure names another run. In those runs the
@@ -21,7 +21,7 @@ block runs at the same corner.
 
 The drawn core is the bit cell, 2.84 x 2.20 um (6.25 um2 between its mirror lines) under the kit's
 ordinary logic rules, with its substrate and n-well ties on its corners and Metal2 shields between
-neighbouring columns; the 16 x 16 array of it by abutment, {{row array_area tt .1f}} um2; and the sense
+neighbouring columns; the 16 x 16 array of it by abutment, {{extreme array_area max .1f}} um2; and the sense
 slice, 23.00 x 24.76 um, not yet at the array's pitch of two cells (5.68 um).
 
 ## 2. Pins
@@ -184,6 +184,10 @@ mismatch.
 | sa_offset_kat_pos, search with a +20 mV input offset, mV | 18.5 to 21.5 | {{row sa_offset_kat_pos tt .2f}} | | | | |
 | sa_offset_kat_neg, search with a -20 mV input offset, mV | -21.5 to -18.5 | {{row sa_offset_kat_neg tt .2f}} | | | | |
 | slice_so_over_dl, drawn slice alone | at least 0.5 | {{row slice_so_over_dl tt .3f}} | {{row slice_so_over_dl ss_hot .3f}} | {{row slice_so_over_dl ss_cold .3f}} | {{row slice_so_over_dl ff_hot .3f}} | {{row slice_so_over_dl sf_cold .3f}} |
+| access_budget, the plan's stage-2 budget for access, ns | at most 3.3 | {{row access_budget tt .3f}} | {{row access_budget ss_hot .3f}} | {{row access_budget ss_cold .3f}} | {{row access_budget ff_hot .3f}} | {{row access_budget sf_cold .3f}} |
+| model_split_cut, the model's split against the cut's, % | at most 10 | {{row model_split_cut tt .2f}} | {{row model_split_cut ss_hot .2f}} | {{row model_split_cut ss_cold .2f}} | {{row model_split_cut ff_hot .2f}} | {{row model_split_cut sf_cold .2f}} |
+| seq_reset_recovery, least PD fall to WLOFF fall after a reset release, RTL, ps | at least 4850 | {{row seq_reset_recovery tt .0f}} | | | | |
+| seq_routed_recovery, the same on the routed netlist, ps | at least 4850 | {{row seq_routed_recovery tt .0f}} | | | | |
 | wake_inrush_peak, supply current from the release to the first access edge, mA | at most 15 | {{row wake_inrush_peak tt .2f}} | {{row wake_inrush_peak ss_hot .2f}} | {{row wake_inrush_peak ss_cold .2f}} | {{row wake_inrush_peak ff_hot .2f}} | {{row wake_inrush_peak sf_cold .2f}} |
 | wake_inrush_slope, steepest rise of that current over 50 ps, mA/ns | at most 100 | {{row wake_inrush_slope tt .1f}} | {{row wake_inrush_slope ss_hot .1f}} | {{row wake_inrush_slope ss_cold .1f}} | {{row wake_inrush_slope ff_hot .1f}} | {{row wake_inrush_slope sf_cold .1f}} |
 | wake_vdd_min, lowest VDD at the pin after the release, % of the supply | at least 95 | {{row wake_vdd_min tt .2f}} | {{row wake_vdd_min ss_hot .2f}} | {{row wake_vdd_min ss_cold .2f}} | {{row wake_vdd_min ff_hot .2f}} | {{row wake_vdd_min sf_cold .2f}} |
@@ -223,6 +227,16 @@ sigma over its mean must be at most 0.1667, a mean of at least 6 sigma.
 | write_bl_spread | sf_cold | {{row write_bl_spread sf_cold .4f}} | {{inverse write_bl_spread sf_cold .1f}} |
 | write_blb_spread | sf_cold | {{row write_blb_spread sf_cold .4f}} | {{inverse write_blb_spread sf_cold .1f}} |
 
+### 5.2 The array
+The drawn array's rows read as follows. Its area includes the ties and wells past its edges. The
+crosstalk row is the move of a floating precharged bit line over the swing of the next column's bit
+line across the mirror line, on the extracted array; the cells' Metal2 shields hold it.
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| array_area, um2 | at most 1664 | {{extreme array_area max .1f}} | | | | |
+| array_bl_crosstalk, % | at most 10 | {{row array_bl_crosstalk tt .2f}} | {{row array_bl_crosstalk ss_hot .2f}} | {{row array_bl_crosstalk ss_cold .2f}} | {{row array_bl_crosstalk ff_hot .2f}} | {{row array_bl_crosstalk sf_cold .2f}} |
+
 ## 6. Margins
 The margins below are the distance from each binding row's worst corner to its limit.
 
@@ -241,10 +255,14 @@ The specification's goal for the split, the worst split at SAE over the offset's
 least 6; it reads {{goal split_over_sigma .1f}}.
 
 ## 7. What is not met
-One stretch row is not met; none of the specification's binding rows is open.
+None of the specification's binding rows is open. These are not met:
 - wake_fast (stretch, at most 5 ns): the first read after a release is taken at the next CLK rise, so
   release to data is a clock period and an access (section 4).
-- The plan's CI budget of 30 minutes is not met; it is a budget of the project, not of the macro.
+- clamp_energy (the project's row, the plan's budget line of 0.6 pJ a read): {{row clamp_energy tt .3f}} pJ at
+  tt. The read's word line ends about 0.25 ns after SAE, which waits for a split far above the 72 mV
+  floor; stage 3 of the plan ends the word line at SAE.
+- The plan's CI budget of 240 CPU-minutes is not met; it is a budget of the project, not of the macro.
+- The sense slice is not yet at the array's pitch of two cells, and the core is not drawn.
 
 ## 8. The timed model
 `model/sram256.sv` is a SystemVerilog model of the macro with the same pins and a real output, IDD_UA,
@@ -256,9 +274,15 @@ header and the clock that follows. It marks Q unknown when a rule of section 4 i
 are set per corner by `tools/model_check.py` from block runs of the clock gate, control, decoder, a bit
 cell, the extracted slice, the output latch and the isolation gate, with VDDP fed through the header.
 
+Each corner's parameters are committed in `model/parameters/`, and sign-off holds them equal to a fresh
+set from `make model-parameters`. The model's clock rules are a period of at least 10 ns and CLK high
+and low of at least 4.5 ns each; an access in a cycle that breaks one is lost.
+
 The model's access against a short transistor run of the read path reads as follows; their difference
 is the row model_access of section 5, and the model's access is held to 4.0 ns by the project's own row
-model_access_time.
+model_access_time and to within 10 % of the access row by a goal, which reads
+{{goal model_access_over_access .3f}}. The row model_split restates the read-path run's split at SAE,
+the model's read condition; model_split_cut compares it with the transistor cut's.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|

@@ -11,14 +11,20 @@ cross-coupled PMOS pair sit on the selected data lines, so its outputs split bef
 
 Between bursts the macro removes its periphery rail VDDP through a PMOS header, keeps its data in the
 array on VDD, and wakes within a clock cycle and an access. The power-down sequencer `pwr_seq`, a
-block of 16 kit standard cells on VDD, turns the framer's SLEEP request into the macro's PD and WLOFF
+block of 17 kit standard cells on VDD, turns the framer's SLEEP request into the macro's PD and WLOFF
 and gives READY.
 
-All figures in this datasheet come from run J, the `.ci/run` on a clean clone of 2026-12-25 started 02:14 UTC, unless a figure names another run. In those runs the
-sense slice is its netlist extracted from its layout (capacitance only), the sequencer is its routed
-netlist with extracted wire loads, and every other block is its transistor schematic with junction
-areas and estimated wire loads; sign-off's own tables call such a mixed netlist "schematic". The model
-figures of section 8 come from the timed model fed by block runs at the same corner.
+All figures in this datasheet come from run K, the .ci/run on a clean clone of a91ebcc started 2026-12-25 09:34 UTC, unless a figure names another run. In those runs the
+bit cell and the sense slice are their netlists extracted from their layouts (capacitance only), the
+cells that the critical-path netlist lumps carry the drawn cell's extracted line loads, the sequencer is
+its routed netlist with extracted wire loads, and every other block is its transistor schematic with
+junction areas and estimated wire loads. The model figures of section 8 come from the timed model fed by
+block runs at the same corner.
+
+The drawn core is the bit cell, 2.84 x 2.20 um (6.25 um2 between its mirror lines) under the kit's
+ordinary logic rules, with its substrate and n-well ties on its corners and Metal2 shields between
+neighbouring columns; the 16 x 16 array of it by abutment, 1653.1 um2; and the sense
+slice, 23.00 x 24.76 um, not yet at the array's pitch of two cells (5.68 um).
 
 ## 2. Pins
 The macro's pins are these, in the order of its SPICE subcircuit `sram256`.
@@ -87,14 +93,21 @@ Q      0 0 0 X X X X X X X X X X X X X X X X X X X X===valid=======   t_access a
 The framer keeps these rules; the timed model marks Q unknown when one is broken (section 8). Access and
 wake are rows of the specification, in section 5. Setup and hold are those of the input flops behind the
 clock gate, at the macro's pins, from the model check's block runs at each corner; the rail's recovery
-and READY's lead come from the wake bench, through the routed sequencer.
+and READY's lead come from the wake bench, through the routed sequencer. The sequencer's input windows
+are those its timing is closed for in its flow, the time from PD's fall to WLOFF's fall comes from its
+reset bench, and the clock's limits are those the timed model holds the framer to.
 
 | rule | tt | ss_hot | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|
 | setup of CE, WE, A, D before CLK rise, ns | 0.024 | 0.065 | 0.063 | 0.046 | 0.043 |
 | hold of CE, WE, A, D after CLK rise, ns | 0.016 | -0.005 | 0.037 | 0.015 | 0.037 |
-| VDDP at 95 % after the release, ns | 1.21 | 1.86 | 1.79 | 0.91 | 1.40 |
-| READY high before the first read's CLK rise, ns | 4.50 | 4.19 | 4.18 | 4.64 | 4.37 |
+| VDDP at 95 % after the release, ns | 1.27 | 1.98 | 1.88 | 0.95 | 1.47 |
+| READY high before the first read's CLK rise, ns | 4.49 | 4.18 | 4.18 | 4.65 | 4.37 |
+| CE and SLEEP at the sequencer, settled after CLK rise, at most, ns | 0.5 at every corner | | | | |
+| RST_N released after CLK rise, ns | 0.1 to 0.5 at every corner | | | | |
+| PD's fall to WLOFF's fall, least over every release and wake of the reset bench, ps | 4850 (logic) | | | | |
+| CLK period, at least, ns | 10 at every corner | | | | |
+| CLK high, and CLK low, each at least, ns | 4.5 at every corner | | | | |
 
 The rules themselves are these.
 - CE, WE, A and D are launched by the framer's flops on CLK rise, at least the hold time after it, and
@@ -103,10 +116,27 @@ The rules themselves are these.
 - WLOFF changes only while CLK is low, PD rises only with WLOFF high, and WLOFF falls only once VDDP has
   recovered; the sequencer keeps all three.
 - SLEEP is launched just after a CLK rise. Power-down entry waits for a cycle with CE=0.
+- The sequencer takes CE and SLEEP at the CLK fall, so both come from framer flops launched on CLK rise
+  and are settled within the window of the table, well before the fall. A CE that settles after the
+  fall is lost: with SLEEP high the sequencer has taken CE low and raised WLOFF, and the access at the
+  next rise is refused, which the timed model flags, losing the word of a write.
+- CLK runs at 100 MHz, and its period and its high and low times are at least those of the table. The
+  control chain runs an access while CLK is high, to its strobe and the self-timed end of the word line
+  (the read is latched about 3 ns after the rise at the slow corners), and precharges the bit lines and
+  data lines while CLK is low. An access in a cycle that breaks one of these is lost: the model marks Q
+  unknown after a read, and the word unknown after a write.
 - Q is not valid from PD's fall until an access time after the first read: the output latch comes up
   with its rail, and Q may pulse high for about a nanosecond after the release.
 - RST_N is asserted while CLK is low, or in power-down. Asserted while CLK is high in an access, it
   raises WLOFF at once and cuts that access short.
+- RST_N is released by a framer flop just after a CLK rise, within the window of the table, for which
+  the recovery and removal of the sequencer's flops are timed. A release with SLEEP low acts as a wake:
+  PD stays high to the first CLK edge after the release and falls there, and WLOFF falls and READY rises
+  at the CLK fall after that edge, so that VDDP has recovered first; after a release just after a rise,
+  PD falls at the next CLK fall and WLOFF a period later. A release with SLEEP high leaves the macro in
+  power-down. Released at another time, the sequencer still drops WLOFF only once VDDP has recovered
+  (its reset bench releases at every phase of CLK), but its flops are then outside their timed window.
+  While RST_N is low the sequencer's clock runs.
 
 ## 5. Characteristics
 Every row of the specification is listed with its figure at each corner it is judged at. The corners
@@ -121,22 +151,22 @@ best-case passives at the fast one.
 | checkerboard_errors, critical row and column, bits | 0 | 0 | 0 | 0 | 0 | 0 |
 | checkerboard_bits, bits read | at least 62 | 62 | 62 | 62 | 62 | 62 |
 | checkerboard_mismatch, worst of 10 seeds, bits | 0 | 0 | | | | |
-| access, ns | at most 4.0 | 1.878 | 3.112 | 3.101 | 1.340 | 2.373 |
-| access_typical (stretch), ns | at most 2.5 | 1.878 | | | | |
-| bl_split at SAE, signed, mV | at least 72 | 634.5 | 594.9 | 616.8 | 627.4 | 473.7 |
-| sa_offset, sigma of 40 seeds, mV | at most 12 | 5.82 | | | | |
-| wake, ns | at most 20 | 11.75 | 12.93 | 12.90 | 11.22 | 12.21 |
-| wake_fast (stretch), ns | at most 5 | 11.75 | 12.93 | 12.90 | 11.22 | 12.21 |
-| pd_current, whole macro and sequencer, uA | at most 2 | | | | 1.504 | |
-| read_power, a read every cycle, mW | at most 0.5 | 0.282 | | | | |
-| model_access, model against transistors, % | at most 10 | 0.88 | 1.41 | 0.36 | 0.08 | 0.30 |
+| access, ns | at most 4.0 | 1.879 | 3.112 | 3.101 | 1.341 | 2.374 |
+| access_typical (stretch), ns | at most 2.5 | 1.879 | | | | |
+| bl_split at SAE, signed, mV | at least 72 | 506.4 | 491.4 | 492.6 | 526.0 | 392.6 |
+| sa_offset, sigma of 40 seeds, mV | at most 12 | 5.81 | | | | |
+| wake, ns | at most 20 | 11.74 | 12.98 | 12.97 | 11.22 | 12.21 |
+| wake_fast (stretch), ns | at most 5 | 11.74 | 12.98 | 12.97 | 11.22 | 12.21 |
+| pd_current, whole macro and sequencer, uA | at most 2 | | | | 1.402 | |
+| read_power, a read every cycle, mW | at most 0.5 | 0.297 | | | | |
+| model_access, model against transistors, % | at most 10 | 0.61 | 1.04 | 0.22 | 0.31 | 0.88 |
 | seq_bench, failed checks | 0 | 0 | | | | |
 | seq_reset, unknown outputs | 0 | 0 | | | | |
 | seq_route, routing violations | 0 | 0 | | | | |
-| seq_setup_slow, ns | at least 0 | 0.712 | | | | |
-| seq_hold_slow, ns | at least 0 | 0.132 | | | | |
-| seq_setup_fast, ns | at least 0 | 1.144 | | | | |
-| seq_hold_fast, ns | at least 0 | 0.078 | | | | |
+| seq_setup_slow, ns | at least 0 | 0.760 | | | | |
+| seq_hold_slow, ns | at least 0 | 0.113 | | | | |
+| seq_setup_fast, ns | at least 0 | 1.162 | | | | |
+| seq_hold_fast, ns | at least 0 | 0.071 | | | | |
 
 The sequencer's slacks come from OpenSTA on its routed database with its extracted parasitics, at the
 kit's slow and fast Liberty corners with a 5 % derate; its rows take no analog corner. The project's own
@@ -146,16 +176,68 @@ mismatch.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|---|
-| mpsa_early_split, SO-SOB just before SAE, mV | at least 36 | 225.9 | 220.6 | 207.5 | 263.3 | 202.8 |
-| mpsa_early_split_ratio, SO split over DL split | at least 0.5 | 0.640 | 0.666 | 0.687 | 0.654 | 0.694 |
-| bl_held_min, held bit lines in a read, % of VDD | at least 60 | 76.0 | 78.8 | 79.7 | 74.1 | 78.6 |
+| mpsa_early_split, SO-SOB just before SAE, mV | at least 36 | 177.4 | 183.1 | 170.5 | 211.1 | 168.2 |
+| mpsa_early_split_ratio, SO split over DL split | at least 0.5 | 0.617 | 0.641 | 0.636 | 0.664 | 0.669 |
+| bl_held_min, held bit lines in a read, % of VDD | at least 60 | 75.0 | 78.1 | 80.5 | 73.9 | 79.3 |
 | wake_retained_errors, bits | 0 | 0 | 0 | 0 | 0 | 0 |
-| model_split, the model's split at SAE, mV | at least 72 | 661.3 | 587.8 | 611.5 | 642.5 | 480.9 |
-| model_rail_recovery, ns | at most 4.85 | 1.02 | 1.55 | 1.38 | 0.81 | 1.08 |
-| seq_sleep_current, sequencer asleep, CLK running, uA | at most 0.3 | | | | 0.2756 | |
-| sa_offset_kat_pos, search with a +20 mV input offset, mV | 18.5 to 21.5 | 18.87 | | | | |
-| sa_offset_kat_neg, search with a -20 mV input offset, mV | -21.5 to -18.5 | -21.15 | | | | |
-| slice_so_over_dl, drawn slice alone | at least 0.5 | 0.824 | 0.789 | 0.799 | 0.737 | 0.843 |
+| model_split, the model's split at SAE, mV | at least 72 | 520.4 | 495.5 | 465.1 | 550.3 | 386.4 |
+| model_rail_recovery, ns | at most 4.85 | 1.09 | 1.68 | 1.51 | 0.86 | 1.18 |
+| seq_sleep_current, sequencer asleep, CLK running, uA | at most 0.3 | | | | 0.2827 | |
+| sa_offset_kat_pos, search with a +20 mV input offset, mV | 18.5 to 21.5 | 18.51 | | | | |
+| sa_offset_kat_neg, search with a -20 mV input offset, mV | -21.5 to -18.5 | -21.50 | | | | |
+| slice_so_over_dl, drawn slice alone | at least 0.5 | 0.837 | 0.770 | 0.781 | 0.769 | 0.837 |
+| access_budget, the plan's stage-2 budget for access, ns | at most 3.3 | 1.879 | 3.112 | 3.101 | 1.341 | 2.374 |
+| model_split_cut, the model's split against the cut's, % | at most 10 | 1.82 | 0.77 | 6.46 | 4.49 | 0.87 |
+| seq_reset_recovery, least PD fall to WLOFF fall after a reset release, RTL, ps | at least 4850 | 4850 | | | | |
+| seq_routed_recovery, the same on the routed netlist, ps | at least 4850 | 4850 | | | | |
+| wake_inrush_peak, supply current from the release to the first access edge, mA | at most 15 | 5.94 | 3.59 | 3.99 | 7.94 | 4.99 |
+| wake_inrush_slope, steepest rise of that current over 50 ps, mA/ns | at most 100 | 44.6 | 18.9 | 21.4 | 69.6 | 30.4 |
+| wake_vdd_min, lowest VDD at the pin after the release, % of the supply | at least 95 | 98.52 | 98.73 | 99.15 | 97.70 | 98.94 |
+| pd_settled, VDDP's drift over the power-down window's last tenth, mV | at most 0.5 | | | | 1.1e-05 | |
+| clamp_energy, the half-selected columns' clamps, pJ a read | at most 0.6 | 0.707 | | | | |
+
+The in-rush rows hold the header's turn-on: 15 mA through the bench's 3-ohm supply path is 45 mV, under
+5 % of 1.08 V, and 100 mA/ns across 1 nH of package and grid is 0.1 V of bounce. The clamp row holds the
+plan's budget line for the clamps of the eight half-selected columns, 8 x I_cell x t_WL x VDD.
+
+### 5.1 The bit cell
+The cell's margins are judged on the cell extracted from its layout. The read static noise margin is
+taken on each lobe of the butterfly on its own, with the word line and both bit lines at VDD, at the
+five corners above and at three more where read stability is worst: fs_low_hot (fs, 1.08 V, 105 C),
+ff_low_hot (ff, 1.08 V, 105 C) and fs_high_cold (fs, 1.32 V, -40 C).
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | sf_cold | fs_low_hot | ff_low_hot | fs_high_cold |
+|---|---|---|---|---|---|---|---|---|---|
+| snm_q_high, mV | at least 120 | 235.2 | 222.2 | 266.8 | 165.7 | 264.8 | 167.1 | 160.1 | 250.8 |
+| snm_q_low, mV | at least 120 | 235.2 | 222.2 | 266.8 | 165.7 | 264.8 | 167.1 | 160.1 | 250.8 |
+
+The write margin is the highest level of the driven bit line that still flips the cell, with the other
+bit line at VDD and the word line at VDD less the header's 60 mV drop budget, as a share of VDD.
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| write_bl, through BL | at least 0.2 | 0.338 | 0.307 | 0.239 | 0.424 | 0.237 |
+| write_blb, through BLB | at least 0.2 | 0.338 | 0.307 | 0.239 | 0.424 | 0.237 |
+
+Each lobe and each write side is also run over 40 fixed mismatch seeds at its worst corner, and its
+sigma over its mean must be at most 0.1667, a mean of at least 6 sigma.
+
+| row | corner | sigma over mean | mean in sigmas |
+|---|---|---|---|
+| snm_q_high_spread | ff_low_hot | 0.0579 | 17.3 |
+| snm_q_low_spread | ff_low_hot | 0.0816 | 12.3 |
+| write_bl_spread | sf_cold | 0.0725 | 13.8 |
+| write_blb_spread | sf_cold | 0.0763 | 13.1 |
+
+### 5.2 The array
+The drawn array's rows read as follows. Its area includes the ties and wells past its edges. The
+crosstalk row is the move of a floating precharged bit line over the swing of the next column's bit
+line across the mirror line, on the extracted array; the cells' Metal2 shields hold it.
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| array_area, um2 | at most 1664 | 1653.1 | | | | |
+| array_bl_crosstalk, % | at most 10 | 2.66 | 2.63 | 2.64 | 2.68 | 2.65 |
 
 ## 6. Margins
 The margins below are the distance from each binding row's worst corner to its limit.
@@ -163,22 +245,26 @@ The margins below are the distance from each binding row's worst corner to its l
 | row | worst corner | margin |
 |---|---|---|
 | access | ss_hot | 0.888 ns |
-| bl_split | sf_cold | 401.7 mV |
-| sa_offset | tt | 6.18 mV |
-| wake | ss_hot | 7.07 ns |
-| pd_current | ff_hot | 0.496 uA |
-| read_power | tt | 0.218 mW |
-| model_access | ss_hot | 8.59 % |
-| seq_hold_fast, the tightest slack | fast Liberty corner | 0.078 ns |
+| bl_split | sf_cold | 320.6 mV |
+| sa_offset | tt | 6.19 mV |
+| wake | ss_hot | 7.02 ns |
+| pd_current | ff_hot | 0.598 uA |
+| read_power | tt | 0.203 mW |
+| model_access | ss_hot | 8.96 % |
+| seq_hold_fast, the tightest slack | fast Liberty corner | 0.071 ns |
 
 The specification's goal for the split, the worst split at SAE over the offset's sigma, must be at
-least 6; it reads 81.4.
+least 6; it reads 67.6.
 
 ## 7. What is not met
-One stretch row is not met; none of the specification's binding rows is open.
+None of the specification's binding rows is open. These are not met:
 - wake_fast (stretch, at most 5 ns): the first read after a release is taken at the next CLK rise, so
   release to data is a clock period and an access (section 4).
-- The plan's CI budget of 30 minutes is not met; it is a budget of the project, not of the macro.
+- clamp_energy (the project's row, the plan's budget line of 0.6 pJ a read): 0.707 pJ at
+  tt. The read's word line ends about 0.25 ns after SAE, which waits for a split far above the 72 mV
+  floor; stage 3 of the plan ends the word line at SAE.
+- The plan's CI budget of 240 CPU-minutes is not met; it is a budget of the project, not of the macro.
+- The sense slice is not yet at the array's pitch of two cells, and the core is not drawn.
 
 ## 8. The timed model
 `model/sram256.sv` is a SystemVerilog model of the macro with the same pins and a real output, IDD_UA,
@@ -190,15 +276,21 @@ header and the clock that follows. It marks Q unknown when a rule of section 4 i
 are set per corner by `tools/model_check.py` from block runs of the clock gate, control, decoder, a bit
 cell, the extracted slice, the output latch and the isolation gate, with VDDP fed through the header.
 
+Each corner's parameters are committed in `model/parameters/`, and sign-off holds them equal to a fresh
+set from `make model-parameters`. The model's clock rules are a period of at least 10 ns and CLK high
+and low of at least 4.5 ns each; an access in a cycle that breaks one is lost.
+
 The model's access against a short transistor run of the read path reads as follows; their difference
 is the row model_access of section 5, and the model's access is held to 4.0 ns by the project's own row
-model_access_time.
+model_access_time and to within 10 % of the access row by a goal, which reads
+0.998. The row model_split restates the read-path run's split at SAE,
+the model's read condition; model_split_cut compares it with the transistor cut's.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|
-| model access, ns | 1.870 | 3.078 | 3.111 | 1.348 | 2.364 |
-| transistors' access (short cut), ns | 1.887 | 3.122 | 3.100 | 1.347 | 2.371 |
-| power-down current of the macro alone, VDDP at 0 V, uA | 0.016 | 0.038 | 0.005 | 1.407 | 0.006 |
+| model access, ns | 1.876 | 3.088 | 3.105 | 1.354 | 2.352 |
+| transistors' access (short cut), ns | 1.887 | 3.120 | 3.098 | 1.350 | 2.373 |
+| power-down current of the macro alone, VDDP at 0 V, uA | 0.017 | 0.039 | 0.005 | 1.276 | 0.006 |
 
 ## 9. Not applicable
 The macro has no linear feedback amplifier and no self-biased block, so it has no stability or start-up
@@ -226,3 +318,13 @@ The sense amplifier's offset over 40 mismatch samples at tt:
 The drawn sense slice (23.00 x 24.76 um):
 
 ![sense slice layout](sense_slice_layout.png)
+
+The bit cell's read butterfly at tt and at its worst corner, extracted (`signoff/bitcell.toml`):
+
+![bit cell butterfly](bitcell_butterfly.png)
+
+The drawn bit cell and the array:
+
+![bit cell layout](bitcell_layout.png)
+
+![array layout](array_layout.png)

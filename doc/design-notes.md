@@ -3,8 +3,8 @@
 ## 1. Scope
 Each entry below is a design failure met while building the macro, with its cause and its fix. Figures
 are from runs of `signoff sim` or `signoff run`, each with its bench, corner and date named; "schematic"
-means every block as its transistor netlist, "extracted" means the sense slice as extracted from its
-layout and the other blocks as schematics.
+means every block as its transistor netlist, "extracted" means the sense slice (and, from run K on, the
+bit cell) as extracted from its layout and the other blocks as schematics.
 
 ## 2. Bit cell and array
 - **A bench ran over 12 minutes at ss_cold (`decoder_delay`).** Cause: the 256 cells had no initial
@@ -26,6 +26,17 @@ layout and the other blocks as schematics.
   sizings swept the kept one gave 255 mV (0.236 VDD) and 160 mV at ff, 1.08 V, 105 C, and leaked
   4.0 nA at ff_hot against 4.4 nA (operating point, bit lines at 0 V). The project's bench,
   `benches/bitcell_margins.sp`, gives 0.237 VDD at sf_cold and 160.1 mV at ff_low_hot on the extracted cell (`signoff run signoff/bitcell.toml --only spec`, 08:50 UTC).
+- **Neighbouring columns' bit lines coupled.** In the first drawn cell (2.55 um wide) mirrored columns
+  put BL beside the next column's BL 0.28 um apart, 0.44 of its 0.79 fF a cell; on the extracted array a
+  floating precharged bit line moved 43.0 % of its neighbour's swing. Fix: Metal2 shields on the cell's
+  column edges, VSS on one and VDD on the other, each joined to its rail: the cell is 2.84 um wide, the
+  bit line 0.894 fF a cell, and the move 2.6 to 2.7 % over the five corners (row
+  `array_bl_crosstalk`, `signoff run signoff/array.toml`, 2026-12-25 09:20 UTC). The split at SAE at tt
+  fell from 617 to 506 mV with the heavier lines (`access`, extracted cell, 09:00 and 09:17 UTC); access
+  did not move (1.879 ns).
+- **A lone cell failed latch-up and left floating wells** when its ties were meant to sit in tap rows.
+  Fix: a tie square on each corner of the cell, whole in it and overlapped by the mirrored neighbours;
+  the cell passes DRC and LVS alone (`signoff/bitcell.toml`).
 - **A lobe that closes reads negative,** and a sigma over a negative mean meets a lone max. The two read
   margin spread rows carry `min = 0` beside their `max`.
 - **The 6-sigma rows measure from zero, not from the 0.2 VDD floor.** At sf_cold 2 of 80 write seeds
@@ -237,3 +248,27 @@ counts: 15 `crit_path` runs (five corners and 10 seeds) at about 8.5 CPU-min mak
 and the four `full_array` decks of about 3,000 PSP instances (`sram256` and the eight output
 registers) took 136 min of process time in run E, so the two alone need about 260 CPU-min, over the
 240 of the 30 minute aim on 8 cores, before any other bench. Both budgets stay open in `signoff/pending`.
+
+Run K, the `.ci/run` on a clean clone of a91ebcc started 2026-12-25 09:34 UTC, is the first with the
+drawn cell and array and with the cuts of the plan's stage 2: the functional decks load Q with the
+register's D capacitance (1.55 fF, typical Liberty) in place of a clocked-off register, a bench starts
+one ngspice at a time (signoff gives it one core, so no more ngspice processes run than cores), the MPSA
+fault runs once, in `signoff/slice.toml`, and `wake` takes its 50 ps step only on a retry. The CI log
+prints each step's time; the table gives them.
+
+| step | wall time | CPU time |
+|---|---|---|
+| make test, layout, loads-fresh, seq-netlist | 1.8 min | 1.8 min |
+| make model-parameters (model_check at five corners) | 1.7 min | 8.3 min |
+| signoff run, array.toml, bitcell.toml and slice.toml | 0.9 min | 3.9 min |
+| signoff run sram.toml | 55.2 min | 253.8 min |
+| the whole `.ci/run` | 62.7 min | 268 min |
+
+Of `sram.toml`'s CPU, from the stamps of each run's files (one core a run): `crit_path` 141 min over
+15 runs (9.4 min a run on the loaded machine; 8.2 min alone at tt, 08:54 UTC), `full_array` 52 min,
+`wake` 15, `sa_offset` 11, `access` 10, `model_check` 7, `power` 5 and the rest under 4. The whole run
+fell from 306 to 268 CPU-min although the drawn cell, the array and the margins came in, but it is still
+over the 240 of the plan, and about 134 min on 2 cores, over CI's 120. The wall time rose from 44 to 63
+min: `full_array`'s four decks now run one after another and end last, alone on the machine for its
+last 20 minutes. Loading Q with a capacitance in place of the register saved nothing that a run shows.
+

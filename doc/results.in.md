@@ -1,6 +1,8 @@
 Each row's worst figure over its corners is given below with its limit, its margin and the corner where
-it is worst, from {{run}}. In that run the bit cell and the sense slice are simulated as extracted from
-their layouts (capacitance only), the sequencer as its routed netlist with extracted wire loads, and the
+it is worst. The figures come from
+{{run}}.
+In that run the bit cell and the sense slice are simulated as extracted from their layouts (capacitance
+only), the sequencer as its routed netlist with extracted wire loads, and the
 other blocks as transistor schematics; the model rows come from the timed model, the logic rows from
 Icarus and OpenROAD. Every corner's figure is in `doc/datasheet.md`.
 
@@ -13,6 +15,7 @@ Icarus and OpenROAD. Every corner's figure is in `doc/datasheet.md`.
 | checkerboard_mismatch, worst of 10 seeds, bits | {{largest checkerboard_mismatch tt .0f}} | 0 | | tt |
 | access, ns | {{extreme access max .3f}} | at most 4.0 | {{margin access max 4.0 .3f}} | {{worst access max}} |
 | access_typical (stretch), ns | {{extreme access_typical max .3f}} | at most 2.5 | {{margin access_typical max 2.5 .3f}} | tt |
+| access_budget, the plan's stage-2 budget, ns | {{extreme access_budget max .3f}} | at most 3.3 | {{margin access_budget max 3.3 .3f}} | {{worst access_budget max}} |
 | bl_split, mV | {{extreme bl_split min .1f}} | at least 72 | {{margin bl_split min 72 .1f}} | {{worst bl_split min}} |
 | sa_offset, sigma of 40 seeds, mV | {{extreme sa_offset max .2f}} | at most 12 | {{margin sa_offset max 12 .2f}} | tt |
 | wake, ns | {{extreme wake max .2f}} | at most 20 | {{margin wake max 20 .2f}} | {{worst wake max}} |
@@ -32,6 +35,8 @@ Icarus and OpenROAD. Every corner's figure is in `doc/datasheet.md`.
 | snm_q_low_spread, sigma over mean, 40 seeds | {{extreme snm_q_low_spread max .4f}} | at most 0.1667 | {{margin snm_q_low_spread max 0.1667 .4f}} | ff_low_hot |
 | write_bl_spread, sigma over mean, 40 seeds | {{extreme write_bl_spread max .4f}} | at most 0.1667 | {{margin write_bl_spread max 0.1667 .4f}} | sf_cold |
 | write_blb_spread, sigma over mean, 40 seeds | {{extreme write_blb_spread max .4f}} | at most 0.1667 | {{margin write_blb_spread max 0.1667 .4f}} | sf_cold |
+| array_area, um2 | {{extreme array_area max .1f}} | at most 1664 | {{margin array_area max 1664 .1f}} | drawn |
+| array_bl_crosstalk, % | {{extreme array_bl_crosstalk max .2f}} | at most 10 | {{margin array_bl_crosstalk max 10 .2f}} | {{worst array_bl_crosstalk max}} |
 | wake_inrush_peak, mA | {{extreme wake_inrush_peak max .2f}} | at most 15 | {{margin wake_inrush_peak max 15 .2f}} | {{worst wake_inrush_peak max}} |
 | wake_inrush_slope, mA/ns | {{extreme wake_inrush_slope max .1f}} | at most 100 | {{margin wake_inrush_slope max 100 .1f}} | {{worst wake_inrush_slope max}} |
 | wake_vdd_min, % of the supply | {{extreme wake_vdd_min min .2f}} | at least 95 | {{margin wake_vdd_min min 95 .2f}} | {{worst wake_vdd_min min}} |
