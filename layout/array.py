@@ -6,8 +6,12 @@
 # -rd rows=3 -rd cols=3 -rd name=bitcell_tile writes the 3 x 3 tile build/layout/bitcell_tile.gds,
 # -rd plot=1 also draws doc/array_layout.png.
 import os
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import LAYERS, ROOT, picture, write  # noqa: E402
 
 # --------------------------------------------------------------------------------------------------
 # Sizes and tracks
@@ -18,17 +22,12 @@ NAME = globals().get("name") or "array16x16"
 
 PIN        = 0.20      # pin squares at the edges
 
-LAYERS = {
-    "Metal2": (10, 0), "Metal3": (30, 0),
-    "M1pin": (8, 2), "M2pin": (10, 2), "M3pin": (30, 2), "prBoundary": (189, 4),
-}
 
 # --------------------------------------------------------------------------------------------------
 # Build
 # --------------------------------------------------------------------------------------------------
-root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 layout = db.Layout()
-layout.read(os.path.join(root, "build", "layout", "bitcell.gds"))
+layout.read(os.path.join(ROOT, "build", "layout", "bitcell.gds"))
 cell = layout.cell("bitcell")
 if cell is None:
     raise RuntimeError("build/layout/bitcell.gds holds no cell bitcell")
@@ -98,24 +97,11 @@ box("prBoundary", 0.0, 0.0, COLS * WIDTH, ROWS * HEIGHT)
 # --------------------------------------------------------------------------------------------------
 # Output
 # --------------------------------------------------------------------------------------------------
-gds = os.path.join(root, "build", "layout", f"{NAME}.gds")
-if "out" in globals() and out:  # noqa: F821 (set by klayout -rd out=PATH)
-    gds = os.path.abspath(out)  # noqa: F821
-os.makedirs(os.path.dirname(gds), exist_ok=True)
-layout.write(gds, db.SaveLayoutOptions())
+gds = write(layout, NAME, globals().get("out"))
 bbox = top.dbbox()
 print(f"{NAME}: {ROWS} x {COLS} cells of {WIDTH:.3f} x {HEIGHT:.3f} um, {bbox.width():.2f} um x "
       f"{bbox.height():.2f} um, written to {gds}")
 
-if "plot" in globals() and plot not in ("", "0"):  # noqa: F821 (set by klayout -rd plot=1)
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"].split(":")[0], "tech", "sg13g2.lyp"))
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.max_hier()
-    view.zoom_box(db.DBox(bbox.left - 0.5, bbox.bottom - 0.5, bbox.right + 0.5, bbox.top + 0.5))
-    png = os.path.join(root, "doc", "array_layout.png")
-    view.save_image(png, 480, int(480 * (bbox.height() + 1.0) / (bbox.width() + 1.0)))
-    print(f"picture written to {png}")
+if globals().get("plot") not in (None, "", "0"):     # klayout -rd plot=1
+    picture(gds, "array_layout.png", db.DBox(bbox.left - 0.5, bbox.bottom - 0.5, bbox.right + 0.5, bbox.top + 0.5),
+            480, int(480 * (bbox.height() + 1.0) / (bbox.width() + 1.0)))

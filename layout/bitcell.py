@@ -4,34 +4,18 @@
 # Usage: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bitcell.py
 # writes build/layout/bitcell.gds; -rd out=PATH writes elsewhere, -rd plot=1 also draws
 # doc/bitcell_layout.png.
-import json
 import os
+import sys
 
 import klayout.db as db
 
-# --------------------------------------------------------------------------------------------------
-# Layers and rules
-# --------------------------------------------------------------------------------------------------
-LAYERS = {
-    "Activ":      (1, 0),
-    "GatPoly":    (5, 0),
-    "Cont":       (6, 0),
-    "Metal1":     (8, 0),
-    "pSD":        (14, 0),
-    "Via1":       (19, 0),
-    "Metal2":     (10, 0),
-    "Via2":       (29, 0),
-    "Metal3":     (30, 0),
-    "NWell":      (31, 0),
-    "M1pin":      (8, 2),
-    "M2pin":      (10, 2),
-    "M3pin":      (30, 2),
-    "prBoundary": (189, 4),
-}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import LAYERS, picture, rules, write  # noqa: E402
 
-TECH = os.environ["KLAYOUT_PATH"].split(":")[0]
-with open(os.path.join(TECH, "tech", "drc", "rule_decks", "sg13g2_tech_default.json")) as f:
-    RULE = json.load(f)["drc_rules"]
+# --------------------------------------------------------------------------------------------------
+# Rules
+# --------------------------------------------------------------------------------------------------
+RULE = rules()
 
 ACT_SPACE    = RULE["Act_b"]      # 0.21
 ENDCAP       = RULE["Gat_c"]      # 0.18, poly past Activ
@@ -261,30 +245,10 @@ box("prBoundary", 0.0, 0.0, WIDTH, HEIGHT)
 # --------------------------------------------------------------------------------------------------
 # Output
 # --------------------------------------------------------------------------------------------------
-root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-gds = os.path.join(root, "build", "layout", "bitcell.gds")
-if "out" in globals() and out:  # noqa: F821 (set by klayout -rd out=PATH)
-    gds = os.path.abspath(out)  # noqa: F821
-os.makedirs(os.path.dirname(gds), exist_ok=True)
-layout.write(gds)
+gds = write(layout, "bitcell", globals().get("out"))
 print(f"bitcell: {WIDTH:.3f} um x {HEIGHT:.3f} um = {WIDTH * HEIGHT:.3f} um2 between mirror lines, written to {gds}")
 
-if "plot" in globals() and plot not in ("", "0"):  # noqa: F821 (set by klayout -rd plot=1)
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(os.path.join(TECH, "tech", "sg13g2.lyp"))
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-
-    # caption: in the picture only, not in the GDS
-    shown = view.cellview(0).layout()
+if globals().get("plot") not in (None, "", "0"):     # klayout -rd plot=1
     caption = f"bitcell, drawn layout ({WIDTH:.2f} x {HEIGHT:.2f} um), from layout/bitcell.py -rd plot=1"
-    text = db.DText(caption, db.DTrans(db.DVector(-0.4, -0.7)))
-    text.size = 0.12
-    shown.top_cell().shapes(shown.layer(10, 2)).insert(text)
-    view.max_hier()
-    view.zoom_box(db.DBox(-0.5, -0.9, WIDTH + 0.5, HEIGHT + 0.5))
-    png = os.path.join(root, "doc", "bitcell_layout.png")
-    view.save_image(png, 600, int(600 * (HEIGHT + 1.4) / (WIDTH + 1.0)))
-    print(f"picture written to {png}")
+    picture(gds, "bitcell_layout.png", db.DBox(-0.5, -0.9, WIDTH + 0.5, HEIGHT + 0.5),
+            600, int(600 * (HEIGHT + 1.4) / (WIDTH + 1.0)), (caption, -0.4, -0.7, 0.12))

@@ -5,30 +5,16 @@
 # writes build/layout/sense_slice.gds; -rd out=PATH writes elsewhere, -rd plot=1 also draws
 # doc/sense_slice_layout.png.
 import os
+import sys
 
 import klayout.db as db
 
-# --------------------------------------------------------------------------------------------------
-# Layers and rules
-# --------------------------------------------------------------------------------------------------
-LAYERS = {
-    "Activ":     (1, 0),
-    "GatPoly":   (5, 0),
-    "Cont":      (6, 0),
-    "Metal1":    (8, 0),
-    "pSD":       (14, 0),
-    "Via1":      (19, 0),
-    "Metal2":    (10, 0),
-    "Via2":      (29, 0),
-    "Metal3":    (30, 0),
-    "NWell":     (31, 0),
-    "M1pin":     (8, 2),
-    "M2pin":     (10, 2),
-    "Polypin":   (5, 2),
-    "HeatTrans": (51, 0),
-    "TEXT":      (63, 0),
-}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import LAYERS, picture, write  # noqa: E402
 
+# --------------------------------------------------------------------------------------------------
+# Rules
+# --------------------------------------------------------------------------------------------------
 PITCH      = 0.44    # Metal2 track pitch (0.20 wide, 0.24 apart)
 TRACK_W    = 0.20
 STUB_W     = 0.16    # Metal1 stub, as the PCell's source/drain strips
@@ -467,32 +453,12 @@ for port, channel in PORTS.items():
 # --------------------------------------------------------------------------------------------------
 # Output
 # --------------------------------------------------------------------------------------------------
-root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-gds = os.path.join(root, "build", "layout", "sense_slice.gds")
-if "out" in globals() and out:  # noqa: F821 (set by klayout -rd out=PATH)
-    gds = os.path.abspath(out)  # noqa: F821
-os.makedirs(os.path.dirname(gds), exist_ok=True)
-layout.write(gds)
+gds = write(layout, "sense_slice", globals().get("out"))
 bbox = top.dbbox()
 print(f"sense_slice: {bbox.width():.2f} um x {bbox.height():.2f} um, written to {gds}")
 
-if "plot" in globals() and plot not in ("", "0"):  # noqa: F821 (set by klayout -rd plot=1)
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"].split(":")[0], "tech", "sg13g2.lyp"))
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-
-    # caption: in the picture only, not in the GDS
-    shown = view.cellview(0).layout()
+if globals().get("plot") not in (None, "", "0"):     # klayout -rd plot=1
     caption = (f"sense_slice, drawn layout ({bbox.width():.2f} x {bbox.height():.2f} um), "
                "from layout/sense_slice.py -rd plot=1")
-    text = db.DText(caption, db.DTrans(db.DVector(bbox.left, bbox.bottom - 0.8)))
-    text.size = 0.6
-    shown.top_cell().shapes(shown.layer(10, 2)).insert(text)
-    view.max_hier()
-    view.zoom_box(db.DBox(bbox.left - 0.5, bbox.bottom - 1.6, bbox.right + 0.5, bbox.top + 0.5))
-    png = os.path.join(root, "doc", "sense_slice_layout.png")
-    view.save_image(png, 1000, int(1000 * (bbox.height() + 2.1) / (bbox.width() + 1.0)))
-    print(f"picture written to {png}")
+    picture(gds, "sense_slice_layout.png", db.DBox(bbox.left - 0.5, bbox.bottom - 1.6, bbox.right + 0.5, bbox.top + 0.5),
+            1000, int(1000 * (bbox.height() + 2.1) / (bbox.width() + 1.0)), (caption, bbox.left, bbox.bottom - 0.8, 0.6))
