@@ -126,6 +126,9 @@ The make targets are these.
 - `make loads-fresh` and `make loads`: the drawn cell's per-cell line loads from the extracted tile into
   `build/layout/bitcell_loads.txt`; `make loads` also renews the committed `cells/bitcell_loads.txt`
   (then `make generate`).
+- `make model-parameters` and `make model-parameters-renew`: `model_check` at the five corners, each corner's
+  model parameters into `build/model/parameters/` (sign-off holds the committed `model/parameters/` equal
+  to them); the second also renews the committed set.
 - `make seq-netlist`: runs the sequencer's stock flow into `build/flow` and writes its routed netlist to
   `build/seq/pwr_seq.sp`, which sign-off compares with the committed `cells/pwr_seq.sp`.
 - `make signoff`: `signoff run` on each configuration in `signoff/` (takes long: start it in the
@@ -139,8 +142,8 @@ The make targets are these.
   figures, failures too, into `doc/crossings.md`.
 - `signoff sim signoff/sram.toml BENCH --corner tt`: one bench at one corner while designing.
 
-`.ci/run` installs what it uses, runs `make test`, `make layout`, `make loads-fresh` and `make
-seq-netlist`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the
+`.ci/run` installs what it uses, runs `make test`, `make layout`, `make loads-fresh`, `make seq-netlist`
+and `make model-parameters`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the
 list of rows not met yet, and each step's wall and CPU time. The configurations are these.
 - `sram.toml`: the macro's rows, the model, the sequencer and the cell's write margins, with the parts in
   `signoff/parts/`.
