@@ -143,8 +143,8 @@ The make targets are these.
 - `signoff sim signoff/sram.toml BENCH --corner tt`: one bench at one corner while designing.
 
 `.ci/run` installs what it uses, runs `make test`, `make layout`, `make loads-fresh`, `make seq-netlist`
-and `make model-parameters`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the
-list of rows not met yet, and each step's wall and CPU time. The configurations are these.
+and `make model-parameters`, then `signoff run` on each configuration in `signoff/`, and prints
+`signoff/pending`, the list of rows not met yet, and each step's wall and CPU time. The configurations are these.
 - `sram.toml`: the macro's rows, the model, the sequencer and the cell's write margins, with the parts in
   `signoff/parts/`.
 - `bitcell.toml`: DRC, LVS and extraction of the drawn cell, its read noise margin at eight corners
