@@ -57,14 +57,13 @@ loads: loads-fresh
 # --------------------------------------------------------------------------------------------------
 # model_check at the five corners, each corner's parameters into build/model/parameters/ (after `make
 # layout`); model-parameters-renew also renews the committed model/parameters/.
-MODEL_CORNERS := tt ss_hot ss_cold ff_hot sf_cold
+MODEL_CORNERS := tt,ss_hot,ss_cold,ff_hot,sf_cold
 MODEL_RUN     := build/model/check
 .PHONY: model-parameters model-parameters-renew
 model-parameters:
 	rm -rf $(MODEL_RUN) build/model/parameters && mkdir -p build/model/parameters
-	signoff sim signoff/sram.toml model_check --corner tt,ss_hot,ss_cold,ff_hot,sf_cold --samples 0 \
-	  --out $(MODEL_RUN)
-	for corner in $(MODEL_CORNERS); do \
+	signoff sim signoff/sram.toml model_check --corner $(MODEL_CORNERS) --samples 0 --out $(MODEL_RUN)
+	for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
 	  cp $(MODEL_RUN)/spec/model_check/$$corner/parameters.txt build/model/parameters/$$corner.txt || exit 1; \
 	done
 

@@ -3,8 +3,8 @@
 // =====================================================================================================
 // The defaults are the typical corner's figures (tt, 1.20 V, 27 C) from the block runs of
 // tools/model_check.py (signoff sim signoff/sram.toml model_check --corner tt, extracted slice);
-// model_check gives each corner's own figures to its harness's parameters, and writes them to
-// model/parameters/CORNER.txt.
+// model_check gives each corner's own figures to its harness's parameters; the committed set of each
+// corner is model/parameters/CORNER.txt (make model-parameters-renew).
 `timescale 1ns/1ps
 
 module sram256 #(

@@ -98,8 +98,6 @@ def main(argv):
     # parts one after another: signoff gives each bench one core, so a bench starts no second ngspice
     parts = int(argv[3])
     texts = [deck(bench, template, part) for part in range(parts)]
-    for text in texts:
-        capped(text)
     errors = bits = retried = 0
     latest = 0.0
     failed = []
