@@ -108,8 +108,14 @@ crossings: check-generated layout
 # Datasheet
 # -----------------------------------------------------------------------------------------------------
 # Both from a finished `signoff run` of each configuration, named by RUN
-plots:
-	$(PYTHON) tools/plots.py build/signoff/sram build/signoff/bitcell
+# Matplotlib in a virtual environment of its own, so that a Python without it still plots
+PLOT_VENV := build/venv-plots
+$(PLOT_VENV)/bin/python:
+	$(PYTHON) -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/python -m pip install --quiet matplotlib
+
+plots: $(PLOT_VENV)/bin/python
+	$(PLOT_VENV)/bin/python tools/plots.py build/signoff/sram build/signoff/bitcell
 
 datasheet:
 	$(PYTHON) tools/datasheet.py --run "$(RUN)" build/signoff/sram build/signoff/slice build/signoff/bitcell \

@@ -29,8 +29,8 @@ XB_WDEN   WDEN   IN_WDEN   VDDP VSS sg13g2_buf_2
 XB_D      D      IN_D      VDDP VSS sg13g2_buf_2
 XB_WL15   WL15   IN_WL15   VDDP VSS sg13g2_buf_4
 XB_WL14   WL14   IN_WL14   VDDP VSS sg13g2_buf_4
-XCWL15 WL15 VSS cparasitic c=22.57f  ; word-line wire across the 16 columns, 1.41 fF a drawn cell
-XCWL14 WL14 VSS cparasitic c=22.57f
+XCWL15 WL15 VSS cparasitic c=23.18f  ; word-line wire across the 16 columns, 1.45 fF a drawn cell
+XCWL14 WL14 VSS cparasitic c=23.18f
 
 * Reads of row 15 at 2 ns and row 14 at 7 ns
 V_PRE0_N IN_PRE0_N 0 PWL(0 0 2.40n 0 2.50n {vp} 5.00n {vp} 5.10n 0 7.40n 0 7.50n {vp} 10.00n {vp} 10.10n 0)
@@ -58,7 +58,7 @@ XCSOB SOB VSS cparasitic c=1f
 * --------------------------------------------------------------------------------------------------
 * Bit-line loads
 * --------------------------------------------------------------------------------------------------
-* 16 schematic cells a column and the drawn cells' wire, 16 x 0.894 fF (cells/bitcell_loads.txt)
+* 16 schematic cells a column and the drawn cells' wire, 16 x 0.911 fF (cells/bitcell_loads.txt)
 XA0_0  BL0 BLB0 VSS  VDD VSS bitcell
 XA0_1  BL0 BLB0 VSS  VDD VSS bitcell
 XA0_2  BL0 BLB0 VSS  VDD VSS bitcell
@@ -75,8 +75,8 @@ XA0_12 BL0 BLB0 VSS  VDD VSS bitcell
 XA0_13 BL0 BLB0 VSS  VDD VSS bitcell
 XA0_14 BL0 BLB0 WL14 VDD VSS bitcell
 XA0_15 BL0 BLB0 WL15 VDD VSS bitcell
-XCW0  BL0  VSS cparasitic c=14.3f
-XCWB0 BLB0 VSS cparasitic c=14.3f
+XCW0  BL0  VSS cparasitic c=14.58f
+XCWB0 BLB0 VSS cparasitic c=14.58f
 XA1_0  BL1 BLB1 VSS  VDD VSS bitcell
 XA1_1  BL1 BLB1 VSS  VDD VSS bitcell
 XA1_2  BL1 BLB1 VSS  VDD VSS bitcell
@@ -93,8 +93,8 @@ XA1_12 BL1 BLB1 VSS  VDD VSS bitcell
 XA1_13 BL1 BLB1 VSS  VDD VSS bitcell
 XA1_14 BL1 BLB1 WL14 VDD VSS bitcell
 XA1_15 BL1 BLB1 WL15 VDD VSS bitcell
-XCW1  BL1  VSS cparasitic c=14.3f
-XCWB1 BLB1 VSS cparasitic c=14.3f
+XCW1  BL1  VSS cparasitic c=14.58f
+XCWB1 BLB1 VSS cparasitic c=14.58f
 
 * --------------------------------------------------------------------------------------------------
 * Stored data

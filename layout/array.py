@@ -35,12 +35,12 @@ L = {name: layout.layer(*ld) for name, ld in LAYERS.items()}
 # Tracks from the cell's own labels, which then go: they would name every column's bit line alike in
 # the flattened array.
 labels = {}
-for name in ("M1pin", "M2pin", "M3pin"):
+for name in ("M1pin", "M2pin", "M3pin", "M4pin"):
     for shape in cell.shapes(L[name]).each():
         if shape.is_text():
             labels[shape.text_string] = shape.dtext.trans.disp
     cell.shapes(L[name]).clear()
-X_BL, Y_WL = labels["BL"].x, labels["WL"].y
+X_BL, Y_WL, X_VDD = labels["BL"].x, labels["WL"].y, labels["VDD"].x
 
 box_cell = cell.dbbox_per_layer(L["prBoundary"])
 WIDTH, HEIGHT = box_cell.width(), box_cell.height()
@@ -53,7 +53,7 @@ def box(layer, x1, y1, x2, y2):
 
 def label(layer, text, x, y):
     """A port: a pin square with its text, over a square of its metal in the top cell."""
-    for drawn in (layer, {"M2pin": "Metal2", "M3pin": "Metal3"}[layer]):
+    for drawn in (layer, {"M2pin": "Metal2", "M3pin": "Metal3", "M4pin": "Metal4"}[layer]):
         box(drawn, x - PIN / 2, y - PIN / 2, x + PIN / 2, y + PIN / 2)
     top.shapes(L[layer]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
@@ -81,16 +81,16 @@ def row_y(r, local):
 # --------------------------------------------------------------------------------------------------
 # Ports and boundary
 # --------------------------------------------------------------------------------------------------
-# Bit lines at the lower edge, word lines at the left edge. The cells' Metal2 shields join the rails
-# of every row pair (each n-well stripe holds two rows): VSS on the even column edges, VDD on the odd
-# ones; the supplies are labelled on the first two at the lower edge.
+# Bit lines at the lower edge, word lines at the left edge. The cells' Metal2 shields, all on VSS,
+# join the VSS rails, and the Metal4 straps the VDD rails of every row pair (each n-well stripe holds
+# two rows); the supplies are labelled on the first of each at the lower edge.
 for c in range(COLS):
     label("M2pin", f"BL{c}", column_x(c, X_BL), PIN / 2)
     label("M2pin", f"BLB{c}", column_x(c, WIDTH - X_BL), PIN / 2)
 for r in range(ROWS):
     label("M3pin", f"WL{r}", PIN / 2, row_y(r, Y_WL))
 label("M2pin", "VSS", 0.0, PIN / 2)
-label("M2pin", "VDD", WIDTH, PIN / 2)
+label("M4pin", "VDD", X_VDD, PIN / 2)
 box("prBoundary", 0.0, 0.0, COLS * WIDTH, ROWS * HEIGHT)
 
 # --------------------------------------------------------------------------------------------------

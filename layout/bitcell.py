@@ -47,8 +47,8 @@ W_PG, L_PG = 0.30, 0.13           # access
 # Grid
 # --------------------------------------------------------------------------------------------------
 # x runs along WL, y along BL. The cell is mirrored about its centre XC: BL on the left, BLB on the
-# right. Neighbours are flipped copies: the left and right edges carry Metal2 shields on VSS and VDD
-# between two columns' bit lines, and the bottom and top edges the VSS and VDD rails, all shared.
+# right. Neighbours are flipped copies: the left and right edges carry Metal2 shields on VSS between
+# two columns' bit lines, and the bottom and top edges the VSS and VDD rails, all shared.
 # NMOS row, left to right: BL | access | Q | pull-down | VSS | pull-down | QB | access | BLB.
 # The word line's poly is one stub a gate, strapped on Metal3 along the row: Metal1 holds the rails
 # and the cross-couple, Metal2 the bit lines, so Metal3 is the first layer free along the row.
@@ -88,6 +88,7 @@ X_WL_CONT  = X_STEP - GCONT_TO_ACT - CONT       # 0.57, word-line contact's left
 
 PU_OUT     = 0.03                               # pull-up gates moved outward: the VDD pad between them
 WL_PAD_OUT = 0.30                               # word-line Metal1 pad past its via (M1.d area)
+VDD_PAD    = 0.36                               # VDD stack's Metal2 and Metal3 pads, each way from the rail (Mn.d area)
 TIE        = 0.36                               # tie Activ square (Act.d area), centred on a cell corner
 PSD_TIE_SQ = 0.52                               # substrate tie's pSD square (pSD.k area)
 
@@ -206,16 +207,27 @@ pair("Metal1", X_WL_CONT - M1_END, Y_WL - VIA / 2 - VIA_IN, X_WL_VIA + WL_PAD_OU
 pair("Metal2", X_BL_M2 - MN_WIDTH / 2, 0.0, X_BL_M2 + MN_WIDTH / 2, HEIGHT)
 pair("Via1", X_BL_M2 - VIA / 2, y_bl_via, X_BL_M2 + VIA / 2, y_bl_via + VIA)
 
-# Shields between columns: VSS on the left edge, VDD on the right, each on Via1 to its rail. Without
-# them, BL faced the next column's BL 0.28 um away and took 0.44 of its 0.79 fF a cell from it: a
-# falling neighbour pulled a floating bit line by about 40 % of its own swing.
+# Shields between columns, both on VSS through Via1 to the lower rail. Without them, BL faced the next
+# column's BL 0.28 um away and took 0.44 of its 0.79 fF a cell from it: a falling neighbour pulled a
+# floating bit line by about 40 % of its own swing. A shield on VDD would let a step between the
+# supplies enter the column as a split.
 assert X_BL_M2 - MN_WIDTH / 2 >= MN_WIDTH / 2 + MN_SPACE - 1e-9, "BL too close to the shield"
 box("Metal2", -MN_WIDTH / 2, 0.0, MN_WIDTH / 2, HEIGHT)
 box("Metal2", WIDTH - MN_WIDTH / 2, 0.0, WIDTH + MN_WIDTH / 2, HEIGHT)
 y_shield_via = VIA_SPACE / 2                     # 0.11, from the mirrored neighbour's via
-for x, y, sign in ((0.0, 0.0, 1), (WIDTH, HEIGHT, -1)):
-    box("Via1", x - VIA / 2, y + sign * y_shield_via, x + VIA / 2, y + sign * (y_shield_via + VIA))
-    box("Metal1", x - VIA / 2 - VIA_IN, y - sign * RAIL / 2, x + VIA / 2 + VIA_IN, y + sign * (y_shield_via + VIA + M1_END))
+for x in (0.0, WIDTH):
+    box("Via1", x - VIA / 2, y_shield_via, x + VIA / 2, y_shield_via + VIA)
+    box("Metal1", x - VIA / 2 - VIA_IN, -RAIL / 2, x + VIA / 2 + VIA_IN, y_shield_via + VIA + M1_END)
+
+# VDD strap on Metal4 along the column, on a via stack at the centre of the upper rail: with both
+# shields on VSS, the VDD rails of the row pairs meet only here. The Metal2 and Metal3 pads are long
+# enough for the metals' least area with the mirrored row's half.
+box("Metal4", XC - MN_WIDTH / 2, 0.0, XC + MN_WIDTH / 2, HEIGHT + VIA / 2 + M1_END)
+for via in ("Via1", "Via2", "Via3"):
+    square(via, XC, HEIGHT, VIA)
+box("Metal1", XC - CONT / 2 - M1_END, HEIGHT - VIA / 2 - M1_END, XC + CONT / 2 + M1_END, HEIGHT + VIA / 2 + M1_END)
+for metal in ("Metal2", "Metal3"):
+    box(metal, XC - MN_WIDTH / 2, HEIGHT - VDD_PAD, XC + MN_WIDTH / 2, HEIGHT + VDD_PAD)
 
 # Word line: Via1 on both access gates, one Metal2 bar, Via2 at the centre, Metal3 along the row
 pair("Via1", X_WL_VIA - VIA / 2, Y_WL - VIA / 2, X_WL_VIA + VIA / 2, Y_WL + VIA / 2)

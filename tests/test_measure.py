@@ -277,6 +277,55 @@ class Wake(unittest.TestCase):
         self.assertEqual(measure.wake_time(waves, schedule, VDD)[1], 1)
 
 
+class ReleasePulse(unittest.TestCase):
+    RELEASE = 2 * NS + LAUNCH
+
+    def make(self, pulses, ready_rise=8 * NS, ready=True):
+        """pulses: {bit: (rise, fall, level)}; every other bit stays at 0 V."""
+        signals = {f"q{bit}": [(0.0, 0.0)] for bit in range(8)}
+        for bit, (rise, fall, level) in pulses.items():
+            signals[f"q{bit}"] = [(0.0, 0.0), (rise - 50e-12, 0.0), (rise + 50e-12, level),
+                                  (fall - 50e-12, level), (fall + 50e-12, 0.0)]
+        if ready:
+            signals["ready"] = [(ready_rise - 50e-12, 0.0), (ready_rise + 50e-12, VDD)]
+        schedule = schedule_of([], releases=[self.RELEASE], first_access_edges=[1])
+        return waves_from(signals, 40 * NS), schedule
+
+    @staticmethod
+    def fall_at_half(fall, level):
+        """Where a 100 ps fall from the level crosses half the supply."""
+        return fall - 50e-12 + (level - VDD / 2) / level * 100e-12
+
+    def test_known_pulse(self):
+        waves, schedule = self.make({3: (3 * NS, 4.5 * NS, 0.67)})
+        peak, lead = measure.release_pulse(waves, schedule, VDD)
+        self.assertAlmostEqual(peak, 0.67, delta=1e-6)
+        self.assertAlmostEqual(lead, 8 * NS - self.fall_at_half(4.5 * NS, 0.67), delta=1e-13)
+
+    def test_latest_bit_sets_the_lead_in_either_order(self):
+        for early, late in ((1, 6), (6, 1)):
+            waves, schedule = self.make({early: (3 * NS, 4 * NS, 1.0), late: (3 * NS, 5.5 * NS, 0.8)})
+            peak, lead = measure.release_pulse(waves, schedule, VDD)
+            self.assertAlmostEqual(peak, 1.0, delta=1e-6)
+            self.assertAlmostEqual(lead, 8 * NS - self.fall_at_half(5.5 * NS, 0.8), delta=1e-13)
+
+    def test_a_quiet_output_leads_by_the_whole_window(self):
+        waves, schedule = self.make({2: (3 * NS, 4 * NS, 0.3)})
+        peak, lead = measure.release_pulse(waves, schedule, VDD)
+        self.assertAlmostEqual(lead, 8 * NS - self.RELEASE, delta=2e-12)
+
+    def test_a_pulse_after_ready_is_not_before_it(self):
+        waves, schedule = self.make({0: (3 * NS, 9 * NS, 0.9)})
+        peak, lead = measure.release_pulse(waves, schedule, VDD)
+        rise_at_half = 3 * NS - 50e-12 + VDD / 2 / 0.9 * 100e-12
+        self.assertAlmostEqual(lead, 8 * NS - rise_at_half, delta=1e-13)
+
+    def test_missing_ready_fails(self):
+        waves, schedule = self.make({3: (3 * NS, 4.5 * NS, 0.67)}, ready=False)
+        with self.assertRaises(MeasureError):
+            measure.release_pulse(waves, schedule, VDD)
+
+
 class Sequencer(unittest.TestCase):
     def make(self, pd_fall, ready_rise):
         release = 2 * NS + LAUNCH

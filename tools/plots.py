@@ -118,7 +118,7 @@ def wake_waveform(run, corner="ss_hot"):
     lower.set_xlabel("time after 25 ns (ns)")
     upper.set_ylabel("V")
     lower.set_ylabel("V")
-    upper.set_title(f"Wake-up through the sequencer at {corner}, from a collapsed periphery rail")
+    upper.set_title(f"Wake-up at {corner} from a collapsed periphery rail", fontsize="medium")
     upper.legend(loc="center right", fontsize="small")
     lower.legend(loc="center right", fontsize="small")
     save(figure, "wake_waveform.png")

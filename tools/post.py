@@ -66,12 +66,14 @@ def wake_figures(folder, vdd):
     release = schedule["marks"]["releases"][0]
     first_edge = schedule["marks"]["first_access_edges"][0] * schedule["period"]
     pd_delay, ready_lead = measure.sequencer_timing(waves, schedule, vdd)
+    q_peak, q_quiet_lead = measure.release_pulse(waves, schedule, vdd)
     vdd_min = measure.lowest(waves, "vddm", release, release + 20e-9)
 
     # in-rush: the header charging VDDP, from the release to the first access edge
     slope_span = 50e-12
     return {"t_wake_ns": t_wake * 1e9 if wrong == 0 else float("nan"), "wake_errors": wrong,
             "pd_delay_ns": pd_delay * 1e9, "ready_lead_ns": ready_lead * 1e9,
+            "q_release_peak_pct": 100 * q_peak / vdd, "q_quiet_lead_ns": q_quiet_lead * 1e9,
             "vdd_min_v": vdd_min, "vdd_min_pct": 100 * vdd_min / vdd,
             "vddp_95_ns": (crossing(waves, "xdut.xp.vddp", 0.95 * vdd, True, release) - release) * 1e9,
             "inrush_peak_ma": measure.highest(waves, "i(vmeas)", release, first_edge) * 1e3,

@@ -83,8 +83,8 @@ XWWLEN    wlen    0       cparasitic c=8f
 * extraction with their own wire; the cut's column 15 is real in the same way (array_crit), and lumped
 * loads on a metered column read its split about 15 % low against the cut at ss_hot. Every other cell
 * is a lumped off access NMOS on each bit line (storing 0: Q side at VSS, QB side at VDD) and its wire,
-* the drawn cell's extracted share from cells/bitcell_loads.txt (BL 0.8941 fF, BLB 0.8940 fF, WL
-* 1.4108 fF a cell): 15 cells on each other bit line, 14 on each word line but row 15's.
+* the drawn cell's extracted share from cells/bitcell_loads.txt (BL 0.9113 fF, BLB 0.9112 fF, WL
+* 1.4487 fF a cell): 15 cells on each other bit line, 14 on each word line but row 15's.
 * Meters in the discharging side of the cells read: column 14 holds 0 (BL side), column 15 a 1 (BLB)
 VMC14    bl14    bl14m   0
 VMCB15   blb15   blb15m  0
@@ -136,75 +136,75 @@ XR14C14  bl14    blb14   wl14    vddm    0       bitcell
 XR14C15  bl15    blb15   wl14    vddm    0       bitcell
 XLBL0    bl0     0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB0    blb0    0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL0    bl0     0       cparasitic c=13.41f
-XCBB0    blb0    0       cparasitic c=13.41f
+XCBL0    bl0     0       cparasitic c=13.67f
+XCBB0    blb0    0       cparasitic c=13.67f
 XLBL1    bl1     0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB1    blb1    0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL1    bl1     0       cparasitic c=13.41f
-XCBB1    blb1    0       cparasitic c=13.41f
+XCBL1    bl1     0       cparasitic c=13.67f
+XCBB1    blb1    0       cparasitic c=13.67f
 XLBL2    bl2     0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB2    blb2    0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL2    bl2     0       cparasitic c=13.41f
-XCBB2    blb2    0       cparasitic c=13.41f
+XCBL2    bl2     0       cparasitic c=13.67f
+XCBB2    blb2    0       cparasitic c=13.67f
 XLBL3    bl3     0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB3    blb3    0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL3    bl3     0       cparasitic c=13.41f
-XCBB3    blb3    0       cparasitic c=13.41f
+XCBL3    bl3     0       cparasitic c=13.67f
+XCBB3    blb3    0       cparasitic c=13.67f
 XLBL4    bl4     0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB4    blb4    0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL4    bl4     0       cparasitic c=13.41f
-XCBB4    blb4    0       cparasitic c=13.41f
+XCBL4    bl4     0       cparasitic c=13.67f
+XCBB4    blb4    0       cparasitic c=13.67f
 XLBL5    bl5     0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB5    blb5    0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL5    bl5     0       cparasitic c=13.41f
-XCBB5    blb5    0       cparasitic c=13.41f
+XCBL5    bl5     0       cparasitic c=13.67f
+XCBB5    blb5    0       cparasitic c=13.67f
 XLBL6    bl6     0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB6    blb6    0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL6    bl6     0       cparasitic c=13.41f
-XCBB6    blb6    0       cparasitic c=13.41f
+XCBL6    bl6     0       cparasitic c=13.67f
+XCBB6    blb6    0       cparasitic c=13.67f
 XLBL7    bl7     0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB7    blb7    0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL7    bl7     0       cparasitic c=13.41f
-XCBB7    blb7    0       cparasitic c=13.41f
+XCBL7    bl7     0       cparasitic c=13.67f
+XCBB7    blb7    0       cparasitic c=13.67f
 XLBL8    bl8     0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB8    blb8    0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL8    bl8     0       cparasitic c=13.41f
-XCBB8    blb8    0       cparasitic c=13.41f
+XCBL8    bl8     0       cparasitic c=13.67f
+XCBB8    blb8    0       cparasitic c=13.67f
 XLBL9    bl9     0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB9    blb9    0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL9    bl9     0       cparasitic c=13.41f
-XCBB9    blb9    0       cparasitic c=13.41f
+XCBL9    bl9     0       cparasitic c=13.67f
+XCBB9    blb9    0       cparasitic c=13.67f
 XLBL10   bl10    0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB10   blb10   0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL10   bl10    0       cparasitic c=13.41f
-XCBB10   blb10   0       cparasitic c=13.41f
+XCBL10   bl10    0       cparasitic c=13.67f
+XCBB10   blb10   0       cparasitic c=13.67f
 XLBL11   bl11    0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB11   blb11   0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL11   bl11    0       cparasitic c=13.41f
-XCBB11   blb11   0       cparasitic c=13.41f
+XCBL11   bl11    0       cparasitic c=13.67f
+XCBB11   blb11   0       cparasitic c=13.67f
 XLBL12   bl12    0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB12   blb12   0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL12   bl12    0       cparasitic c=13.41f
-XCBB12   blb12   0       cparasitic c=13.41f
+XCBL12   bl12    0       cparasitic c=13.67f
+XCBB12   blb12   0       cparasitic c=13.67f
 XLBL13   bl13    0       0       0       sg13_lv_nmos w=0.30u l=0.13u m=15
 XLBB13   blb13   0       vddm    0       sg13_lv_nmos w=0.30u l=0.13u m=15
-XCBL13   bl13    0       cparasitic c=13.41f
-XCBB13   blb13   0       cparasitic c=13.41f
-XCWL0    wl0     0       cparasitic c=19.75f
-XCWL1    wl1     0       cparasitic c=19.75f
-XCWL2    wl2     0       cparasitic c=19.75f
-XCWL3    wl3     0       cparasitic c=19.75f
-XCWL4    wl4     0       cparasitic c=19.75f
-XCWL5    wl5     0       cparasitic c=19.75f
-XCWL6    wl6     0       cparasitic c=19.75f
-XCWL7    wl7     0       cparasitic c=19.75f
-XCWL8    wl8     0       cparasitic c=19.75f
-XCWL9    wl9     0       cparasitic c=19.75f
-XCWL10   wl10    0       cparasitic c=19.75f
-XCWL11   wl11    0       cparasitic c=19.75f
-XCWL12   wl12    0       cparasitic c=19.75f
-XCWL13   wl13    0       cparasitic c=19.75f
-XCWL14   wl14    0       cparasitic c=19.75f
+XCBL13   bl13    0       cparasitic c=13.67f
+XCBB13   blb13   0       cparasitic c=13.67f
+XCWL0    wl0     0       cparasitic c=20.28f
+XCWL1    wl1     0       cparasitic c=20.28f
+XCWL2    wl2     0       cparasitic c=20.28f
+XCWL3    wl3     0       cparasitic c=20.28f
+XCWL4    wl4     0       cparasitic c=20.28f
+XCWL5    wl5     0       cparasitic c=20.28f
+XCWL6    wl6     0       cparasitic c=20.28f
+XCWL7    wl7     0       cparasitic c=20.28f
+XCWL8    wl8     0       cparasitic c=20.28f
+XCWL9    wl9     0       cparasitic c=20.28f
+XCWL10   wl10    0       cparasitic c=20.28f
+XCWL11   wl11    0       cparasitic c=20.28f
+XCWL12   wl12    0       cparasitic c=20.28f
+XCWL13   wl13    0       cparasitic c=20.28f
+XCWL14   wl14    0       cparasitic c=20.28f
 
 * --------------------------------------------------------------------------------------------------
 * Slices, latches, isolation and the framer's register

@@ -162,6 +162,25 @@ def sequencer_timing(waves, schedule, vdd, release_index=0):
     return pd_fall - release, edge - ready_rise
 
 
+def release_pulse(waves, schedule, vdd, release_index=0):
+    """(peak, quiet_lead) of Q after a release: the highest level of any bit from the release to READY's
+    rise, and READY's rise less the last time any bit crosses half the supply in that window (the whole
+    window where none does). The output latch comes up with VDDP while PD no longer isolates Q."""
+    release = schedule["marks"]["releases"][release_index]
+    try:
+        ready_rise = crossing(waves, "ready", vdd / 2, True, release)
+    except MeasureError:
+        raise MeasureError("READY did not rise after the release") from None
+    peak, last = None, None
+    for bit in range(WORD_BITS):
+        level = extreme(waves, f"q{bit}", release, ready_rise, lowest=False)
+        peak = level if peak is None else max(peak, level)
+        moment = last_crossing(waves, f"q{bit}", vdd / 2, release, ready_rise)
+        if moment is not None:
+            last = moment if last is None else max(last, moment)
+    return peak, ready_rise - (release if last is None else last)
+
+
 def lowest(waves, name, start, stop):
     return extreme(waves, name, start, stop, lowest=True)
 
@@ -205,5 +224,5 @@ def mean_current(waves, current, start, stop):
     return mean
 
 
-__all__ = ["bit_errors", "latest_q_time", "worst_access", "signed_split", "held_bit_line_low", "wake_time", "sequencer_timing", "lowest", "highest", "steepest_rise",
+__all__ = ["bit_errors", "latest_q_time", "worst_access", "signed_split", "held_bit_line_low", "wake_time", "sequencer_timing", "release_pulse", "lowest", "highest", "steepest_rise",
            "word_line_widths", "mean_current", "vector"]
