@@ -8,7 +8,8 @@ design_review.rst: the design review's findings and their cover
 This table records each finding of the design review of the plan of record ("Design review of the
 plan of record", findings R1 to R9, its second round, findings L1 to L5, and its third round on the
 core drawn to pitch, findings D1 to D5), of the review of the interface (cases S1 to S5), of the review
-of the first cut (repairs C1 to C8), and of the review of the built macro (repairs V1 to V10). Each row
+of the first cut (repairs C1 to C8), of the review of the built macro (repairs V1 to V10), and of its
+fourth round on the drawn cell and array (findings E1 to E10, with the repairs that came with it). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers
 it.
 
@@ -419,3 +420,142 @@ The last table holds the repairs that the review of the built macro asked for.
        generated with the datasheet by ``tools/datasheet.py`` from ``doc/results.in.md``.
      - ``tests/test_datasheet.py``; ``make datasheet`` from run K.
 
+
+8. Findings of the fourth round: the drawn cell and array, and the read as the waveforms show it
+================================================================================================
+
+The last table holds the fourth round's findings. E1 to E5 and E9 are repaired in the slice-and-core
+stage; E6 to E8 and E10 stay open for stage 3 with the fourth round's figures. Run L is the ``.ci/run``
+on a clean clone named in ``doc/datasheet.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - E1
+     - ``array_crit``'s lump devices kept the kit's ``pre_layout=1`` (15 access gates: 13.20 fF of gate
+       and 3.94 fF of junction, against 10.12 and 3.46 fF extracted), their W and L were literals of
+       the generator, their wire was ``cparasitic``, which scales with the cap corner while extracted
+       capacitors do not, and the simulated row was the edge row WL15, 12 % lighter in wire than an
+       inner one.
+     - medium
+     - @@E1FIX
+     - @@E1RUN
+   * - E2
+     - The array's lowest n-well (VDD) starts 1.32 um above the seam and its ties reach 0.18 um
+       (Activ) and 0.26 um (pSD) into the slice; NW.b1 asks 1.8 um between wells on different nets.
+     - high
+     - @@E2FIX
+     - DRC of the core (``signoff/core.toml``, run L).
+   * - E3
+     - A flattened core's repeated labels would short the array's bit lines through the slices'
+       ``BL0`` labels and hide an open at a seam behind repeated ``SAE`` labels.
+     - high
+     - ``layout/core.py`` clears every label of the placed array and slices and labels only the core's
+       ports, at the top level.
+     - LVS of the core (``signoff/core.toml``, run L); the planted fault
+       ``core_bit_line_broken_at_seam``, which LVS catches.
+   * - E4
+     - BLB faced a VDD shield that carried 60 % of its wire capacitance (0.535 of 0.887 fF a cell):
+       a step between VDD and VSS entered every column as a split of one sign.
+     - medium
+     - Both shields on VSS; the VDD rails of the row pairs joined by a Metal4 strap along the column
+       (``layout/bitcell.py``).
+     - The extracted 3 x 3 tile's centre cell: BL and BLB 0.911 fF a cell, 0.056 fF (6.1 %) of it to
+       VDD (``doc/design-notes.md``, section 2); DRC and LVS of the cell, tile and array
+       (``signoff/bitcell.toml``, ``signoff/array.toml``, run L).
+   * - E5
+     - Sign-off's extraction writes plain capacitors, the same at every corner, while the kit scales
+       extracted capacitance by 0.9 and 1.1 at its bcs and wcs cap corners.
+     - medium
+     - A ``tool:`` row in ``signoff/pending``; the ``access`` bench rerun on extracted netlists whose
+       capacitors are scaled by 1.1 stands in.
+     - Row ``access_cap_wcs`` at ss_hot and ss_cold against the 4.0 ns limit (``signoff/sram.toml``,
+       run L).
+   * - E6
+     - SAE is 0.3 to 0.5 ns late and the word line outlives it: split at SAE 468 to 533 mV (tt,
+       ss_hot) and 374 to 403 mV (sf_cold) against 35 mV needed; the far word line falls 0.46 ns (tt)
+       to 0.79 ns (ss_hot) after SAE; ``clamp_energy`` 0.707 pJ against 0.6 pJ.
+     - medium
+     - None yet: stage 3 times SAE and ends the word line at it.
+     - Open: ``sram:spec:clamp_energy`` in ``signoff/pending``; stage 3's rows.
+   * - E7
+     - "SAE at 100 to 150 mV of bit-line split, word line ended at SAE" is unsafe as written: the
+       data lines carry 43 to 55 % of the bit lines' split, a 6-sigma weak cell leaves 36 to 42 mV
+       there at 100 mV, and the offset is measured with a settled step, not a ramp.
+     - medium
+     - None yet: stage 3 times SAE for at least 150 mV of bit-line split at sf_cold, judged on the
+       data lines with a 6-sigma weak cell, and measures the offset with a ramp.
+     - Open: stage 3's rows.
+   * - E8
+     - CLK to the far word line takes 1.76 to 1.80 ns at ss_hot and ss_cold against the plan's
+       1.2 ns; ``access_budget`` keeps 0.19 ns.
+     - medium
+     - None yet: the decoder drawn at the row pitch in stage 3 with its own budget line.
+     - Open: stage 3's rows.
+   * - E9
+     - ``cells/precharge.sp`` said the clamped line droops tens of mV, where it droops 220 to 270 mV
+       (to 0.84 V at ss_hot), 70 mV of it VDDP's sag; ``bl_held_min``'s reason named a trip at half the
+       supply, where the droop lowers the half-selected cell's disturbance.
+     - low
+     - The comment and the reason say what the waveforms show.
+     - ``cells/precharge.sp`` and ``signoff/sram.toml`` as committed; row ``bl_held_min`` (run L).
+   * - E10
+     - The write's word-line pulse is about four times what the flip needs: the cell flips 0.41 to
+       0.45 ns after the word line rises at sf_cold and ss_cold, which stays on 1.3 to 1.9 ns longer.
+     - low
+     - None yet: stage 3 may shorten it for energy; a 100 mV word-line drop would take the write
+       margin to 0.199 VDD.
+     - Open: stage 3's rows.
+
+The fourth round also asked for the repairs below, which carry no id; the table names each by its
+subject.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 7 28 25
+
+   * - subject
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - clamp text
+     - ``clamp_energy``'s pending text said the word line ends about 0.25 ns after SAE, which is WLEN's
+       fall.
+     - low
+     - The text gives the far word line's fall, 0.46 ns (tt) to 0.79 ns (ss_hot) after SAE.
+     - ``signoff/pending`` as committed.
+   * - Q after a release
+     - Q pulses to about 0.67 V for about 1.5 ns after a release at ss_hot: the isolation follows PD
+       while the output latch comes up with VDDP.
+     - medium
+     - Bounded by a row: every crossing of half the supply by Q comes at least 1 ns before READY.
+       Isolating on WLOFF was tried and dropped, since WLOFF clears Q before the framer takes the last
+       read of an entry (``doc/design-notes.md``, section 6).
+     - Row ``wake_q_quiet`` (``signoff/sram.toml``, run L).
+   * - wake plot
+     - The wake plot's title was clipped at its right edge.
+     - low
+     - A shorter title in ``tools/plots.py``.
+     - ``doc/wake_waveform.png`` from run L.
+   * - make plots
+     - ``make plots`` failed for a user whose Python lacks Matplotlib.
+     - low
+     - The target installs Matplotlib into a virtual environment under ``build/``.
+     - ``make plots`` on run L.
+   * - crossings
+     - ``doc/crossings.md`` held schematic runs of 2026-12-24.
+     - low
+     - ``make crossings`` rerun on the drawn cell and slice.
+     - ``doc/crossings.md`` as committed, with its run named.
+   * - CI time
+     - Run K took 268 CPU-min on a busier machine; the review's clean-clone run took 225.6 CPU-min.
+     - medium
+     - ``budget:ci_time`` stays open only while the last clean-clone run misses 240 CPU-min.
+     - Run L's CPU per configuration in its log.

@@ -34,6 +34,23 @@ bit cell) as extracted from its layout and the other blocks as schematics.
   `array_bl_crosstalk`, `signoff run signoff/array.toml`, 2026-12-25 09:20 UTC). The split at SAE at tt
   fell from 617 to 506 mV with the heavier lines (`access`, extracted cell, 09:00 and 09:17 UTC); access
   did not move (1.879 ns).
+- **BLB's shield sat on VDD.** With one shield on VSS and the other on VDD, BLB took 0.535 of its
+  0.887 fF a cell from VDD, so a step between the supplies during a read entered every column as a
+  split of one sign. Fix: both shields on VSS, joined to the lower rail; the VDD rails of the row pairs,
+  which met through the old VDD shield, are joined by a Metal4 strap along the column at the cell's
+  centre on a Via1 to Via3 stack. The centre column of the extracted 3 x 3 tile (`signoff extract
+  signoff/array.toml bitcell_tile`, 2026-12-25 16:55 UTC) gives, a cell, this split of each line's
+  capacitance.
+
+  | line | total, fF | to VSS, fF | to VDD, fF | to VDD, share |
+  |---|---|---|---|---|
+  | BL  | 0.9113 | 0.5504 | 0.0555 | 6.1 % |
+  | BLB | 0.9112 | 0.5504 | 0.0555 | 6.1 % |
+  | WL  | 1.4487 | 0.5542 | 0.0752 | 5.2 % |
+
+  The rest of each bit line's capacitance is to the cell's storage nodes (0.135 fF to Q or QB), the
+  word lines (0.093 fF), the other bit line of the column (0.037 fF) and the next column's bit line
+  past the shield (0.030 fF).
 - **A lone cell failed latch-up and left floating wells** when its ties were meant to sit in tap rows.
   Fix: a tie square on each corner of the cell, whole in it and overlapped by the mirrored neighbours;
   the cell passes DRC and LVS alone (`signoff/bitcell.toml`).
@@ -186,9 +203,14 @@ bit cell) as extracted from its layout and the other blocks as schematics.
   they were still running at 40 min, with the other benches sharing the 8 cores, and sign-off failed the
   bench. Fix: the bench's time-out is 60 minutes; the decks are unchanged.
 - **Q pulses after a release.** In `wake`, Q0 rose to about 0.75 V for about a nanosecond after PD fell
-  (tt, 22:08 UTC): the isolation NOR passes QIB as soon as PD falls, while the output latch is still
-  coming up with VDDP. Not fixed: Q is defined only from an access time after the first read, which the
-  datasheet states as a rule; isolating Q on WLOFF in place of PD would hold it until the rail is up.
+  (tt, 2026-12-24 22:08 UTC), and to about 0.67 V for about 1.5 ns at ss_hot: the isolation NOR passes
+  QIB as soon as PD falls, while the output latch is still coming up with VDDP. Isolating on WLOFF was
+  tried (2026-12-25 17:00 UTC) and dropped: WLOFF rises at the fall after the last read of an entry,
+  so Q went to 0 before the framer's register took it, and `seq_bench` read 0 in 83 reads. Fix: the
+  pulse is bounded by the row `wake_q_quiet`, which holds every crossing of half the supply by Q at
+  least 1 ns before READY rises; at ss_hot the last crossing leads READY by 3.90 ns, with a peak of
+  62 % of VDD (`signoff sim signoff/sram.toml wake --corner ss_hot`, 17:06 UTC, extracted cell and
+  old slice). Q is defined only from an access time after the first read, as the datasheet states.
 
 - **A late CE was lost.** The sequencer takes CE and SLEEP at the CLK fall, so a CE settling after the
   fall meets an entry already made: WLOFF rose and the write at the next rise was refused (RTL and routed
