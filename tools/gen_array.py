@@ -21,8 +21,59 @@ COLS = 16
 # Each cell is simulated from its extraction and so carries its own share of the lines; only the
 # cells that array_crit leaves out need a lumped load, from the extracted 3 x 3 tile.
 LOADS_FILE = "cells/bitcell_loads.txt"
+CELL_FILE  = "cells/bitcell.sp"
+
+# A lone cell's own WL wire, from its extraction (signoff extract signoff/sram.toml bitcell): the
+# table's share less this is what an inner row's word line gains from its neighbours. Renew it with
+# the table; signoff/array.toml holds the simulated row's total to the drawn array's.
+LONE_CELL_WL = 1.2641   # fF a cell
+
+# A read cell's Q-side access device is saturated with Q raised: its gate takes about a third of the
+# charge that a channel at VSS adds to an off device's (tt, 0 to 1.2 V: 0.38 fC against 0.35 fC off
+# and 0.46 fC at VSS), so a third of the lumped Q-side gates sit at VSS and the rest at VDD.
+Q_SIDE_ON = 1 / 3
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+class CellError(Exception):
+    pass
+
+
+# --------------------------------------------------------------------------------------------------
+# Access devices of the drawn cell
+# --------------------------------------------------------------------------------------------------
+def access_device(text):
+    """Model and size of the bit cell's access NMOS: the devices of subcircuit bitcell whose gate is
+    WL and whose drain or source is BL or BLB, one on each, alike."""
+    inside, found = False, {}
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split(";")[0].strip()
+        words = line.lower().split()
+        if words[:2] == [".subckt", "bitcell"]:
+            inside = True
+            continue
+        if not inside or not words:
+            continue
+        if words[0] == ".ends":
+            break
+        if words[0][0] != "x" or len(words) < 6 or words[2] != "wl":
+            continue
+        lines = [net for net in (words[1], words[3]) if net in ("bl", "blb")]
+        if len(lines) != 1 or lines[0] in found:
+            raise CellError("line %d of %s: not one access device on one bit line: %r" % (number, CELL_FILE, raw))
+        fields = line.split()
+        sizes = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        if not {"w", "l"} <= set(sizes) or set(sizes) - {"w", "l", "ng"} or len(sizes) != len(fields[6:]):
+            raise CellError("line %d of %s: access device sized other than by w, l and ng: %r" % (number, CELL_FILE, raw))
+        found[lines[0]] = (fields[5], " ".join("%s=%s" % (key, sizes[key]) for key in ("w", "l", "ng") if key in sizes))
+    if sorted(found) != ["bl", "blb"]:
+        raise CellError("%s: subcircuit bitcell lacks an access device on %s"
+                        % (CELL_FILE, " and ".join(n.upper() for n in ("bl", "blb") if n not in found)))
+    if found["bl"] != found["blb"]:
+        raise CellError("%s: the access devices differ: %s against %s" % (CELL_FILE, found["bl"], found["blb"]))
+    model, size = found["bl"]
+    return {"model": model, "size": size}
 
 
 # --------------------------------------------------------------------------------------------------
@@ -68,32 +119,46 @@ def array_of(name, rows, cols, about, how="make generate"):
     return "\n".join(out) + "\n"
 
 
-def array16x16(loads):
+def array16x16(loads, access):
     return array_of("array16x16", ROWS, COLS, ["The drawn array (layout/array.py): 16 x 16 mirrored cells by abutment."])
 
 
-def tile(loads):
+def tile(loads, access):
     return array_of("bitcell_tile", 3, 3, ["The 3 x 3 tile of the drawn cell whose centre gives the loads table."],
                     "--tile, make layout")
 
 
-def array_crit(loads):
+def array_crit(loads, access):
     nmiss = ROWS - 1  # missing cells on each line of a load column or row
     c_bl, c_blb, c_wl = (round(nmiss * loads[k], 3) for k in ("BL", "BLB", "WL"))
+    c_row = round(COLS * (loads["WL"] - LONE_CELL_WL), 3)
+    device = "%s %s m=%d pre_layout=0" % (access["model"], access["size"], nmiss)
+    m_on = round(nmiss * Q_SIDE_ON)
+    m_off = 2 * nmiss - m_on
+    gates_on, gates_off = ("%s %s m=%d pre_layout=0" % (access["model"], access["size"], m) for m in (m_on, m_off))
     out = header("array_crit", [
         "Critical row and column: row 15 and column 15 are real cells (31), the farthest from the decoder",
         "(column 0) and from the sense slices (row 0); every other cell is a load. The real cells are",
         "simulated from their extraction and carry their own wire.",
-        "On BLc and BLBc (c = 0..14): the %d missing cells' off access NMOS, lumped as one" % nmiss,
-        "sg13_lv_nmos w=0.30u l=0.13u m=%d a line, gate at VSS: their drain junctions. The missing cells" % nmiss,
-        "store 0 (Q at VSS, QB at VDD), so half the lumped devices see VSS and half VDD, and a bit line sees",
-        "the leakage of 0-cells as in a read of a 1.",
-        "On WLr (r = 0..14): the gates of the %d missing cells' %d access NMOS, as two lumped" % (nmiss, 2 * nmiss),
-        "sg13_lv_nmos w=0.30u l=0.13u m=%d: one with drain and source at VDD (QB side, off when WL rises)" % nmiss,
-        "and one at VSS (Q side, whose channel forms when WL rises, as in a cell storing 0); all at VDD",
-        "would underestimate the word line's load.",
-        "Wire of the missing cells: one kit cparasitic to VSS a line, %d times the drawn cell's extracted" % nmiss,
-        "share from %s (BL %.4f fF, BLB %.4f fF, WL %.4f fF a cell)." % (LOADS_FILE, loads["BL"], loads["BLB"], loads["WL"]),
+        "Lump devices: the access NMOS of %s, %s %s, at pre_layout=0" % (CELL_FILE, access["model"], access["size"]),
+        "as the extraction writes every device (the kit's default, pre_layout=1, adds fringe and overlap).",
+        "On BLc and BLBc (c = 0..14): the %d missing cells' off access NMOS, lumped as one device of" % nmiss,
+        "m=%d a line, gate at VSS: their drain junctions. The missing cells store 0 (Q at VSS, QB at VDD)," % nmiss,
+        "so half the lumped devices see VSS and half VDD, and a bit line sees the leakage of 0-cells as in",
+        "a read of a 1.",
+        "On WLr (r = 0..14): the gates of the %d missing cells' %d access NMOS, as two lumped devices:" % (nmiss, 2 * nmiss),
+        "m=%d with drain and source at VSS, whose channel forms when WL rises, and m=%d at VDD, off." % (m_on, m_off),
+        "The QB side's %d are off in a read of a 0. The Q side's %d are saturated, Q raised about 0.1 V," % (nmiss, nmiss),
+        "and take about a third of the charge that a channel at VSS adds to an off device's: %d of them" % m_on,
+        "are lumped at VSS and the rest at VDD (all %d at VSS made row 14 3 to 4 %% heavier than drawn)." % nmiss,
+        "Wire of the missing cells: one plain capacitor to VSS a line, %d times the drawn cell's extracted" % nmiss,
+        "share from %s (BL %.4f fF, BLB %.4f fF, WL %.4f fF a cell). Plain, as" % (LOADS_FILE, loads["BL"], loads["BLB"], loads["WL"]),
+        "the extraction writes the real cells' wire, so that no cap corner scales the lumps alone.",
+        "Row 15 stands for an inner row, the heavier: the drawn array's row 15 is an edge row, whose word",
+        "line lacks the coupling across a shared VSS edge to the next row's, and its extracted cells hold",
+        "a lone cell's WL wire (%.4f fF a cell), with no such coupling. WL15 therefore gets the rest" % LONE_CELL_WL,
+        "of an inner row's wire, %d x (%.4f - %.4f) fF, as a plain capacitor to VSS: the neighbour's" % (COLS, loads["WL"], LONE_CELL_WL),
+        "word line, which is held low in a read of row 15.",
     ])
     out.append(".subckt array_crit " + ports())
     for r in range(ROWS):
@@ -101,20 +166,18 @@ def array_crit(loads):
         for c in range(COLS):
             if r == ROWS - 1 or c == COLS - 1:
                 out.append(cell(r, c))
+    out.append("* Row %d as an inner row" % (ROWS - 1))
+    out.append("CWL%dNEIGHBOUR WL%d VSS %gf ; inner row's wire less %d lone cells'" % (ROWS - 1, ROWS - 1, c_row, COLS))
     out.append("* Loads of the missing cells")
     for c in range(COLS - 1):
-        out.append("XLBL%d BL%d VSS VSS VSS sg13_lv_nmos w=0.30u l=0.13u m=%d ; %d off access NMOS, Q side at VSS"
-                   % (c, c, nmiss, nmiss))
-        out.append("XLBB%d BLB%d VSS VDD VSS sg13_lv_nmos w=0.30u l=0.13u m=%d ; %d off access NMOS, QB side at VDD"
-                   % (c, c, nmiss, nmiss))
-        out.append("XCBL%d BL%d VSS cparasitic c=%gf ; BL wire of %d cells" % (c, c, c_bl, nmiss))
-        out.append("XCBB%d BLB%d VSS cparasitic c=%gf ; BLB wire of %d cells" % (c, c, c_blb, nmiss))
+        out.append("XLBL%d BL%d VSS VSS VSS %s ; %d off access NMOS, Q side at VSS" % (c, c, device, nmiss))
+        out.append("XLBB%d BLB%d VSS VDD VSS %s ; %d off access NMOS, QB side at VDD" % (c, c, device, nmiss))
+        out.append("CBL%d BL%d VSS %gf ; BL wire of %d cells" % (c, c, c_bl, nmiss))
+        out.append("CBB%d BLB%d VSS %gf ; BLB wire of %d cells" % (c, c, c_blb, nmiss))
     for r in range(ROWS - 1):
-        out.append("XLWH%d VDD WL%d VDD VSS sg13_lv_nmos w=0.30u l=0.13u m=%d ; gates of %d access NMOS, QB side (off)"
-                   % (r, r, nmiss, nmiss))
-        out.append("XLWL%d VSS WL%d VSS VSS sg13_lv_nmos w=0.30u l=0.13u m=%d ; gates of %d access NMOS, Q side (on)"
-                   % (r, r, nmiss, nmiss))
-        out.append("XCWL%d WL%d VSS cparasitic c=%gf ; WL wire of %d cells" % (r, r, c_wl, nmiss))
+        out.append("XLWH%d VDD WL%d VDD VSS %s ; gates of %d access NMOS, off" % (r, r, gates_off, m_off))
+        out.append("XLWL%d VSS WL%d VSS VSS %s ; gates of %d access NMOS, channel formed" % (r, r, gates_on, m_on))
+        out.append("CWL%d WL%d VSS %gf ; WL wire of %d cells" % (r, r, c_wl, nmiss))
     out.append(".ends array_crit")
     return "\n".join(out) + "\n"
 
@@ -138,7 +201,7 @@ def main(argv=None):
     if args.tile:
         os.makedirs(os.path.dirname(os.path.abspath(args.tile)), exist_ok=True)
         with open(args.tile, "w") as f:
-            f.write(tile(None))
+            f.write(tile(None, None))
         print("wrote %s" % args.tile)
         return 0
     try:
@@ -147,10 +210,16 @@ def main(argv=None):
     except (OSError, LoadsError) as e:
         print("CANNOT READ %s: %s" % (LOADS_FILE, e))
         return 1
+    try:
+        with open(os.path.join(args.root, CELL_FILE)) as f:
+            access = access_device(f.read())
+    except (OSError, CellError) as e:
+        print("CANNOT READ %s: %s" % (CELL_FILE, e))
+        return 1
     bad = 0
     for rel, fn in FILES.items():
         path = os.path.join(args.root, rel)
-        text = fn(loads)
+        text = fn(loads, access)
         if args.check:
             try:
                 with open(path) as f:
