@@ -30,16 +30,17 @@ check-generated:
 # --------------------------------------------------------------------------------------------------
 # Layout
 # --------------------------------------------------------------------------------------------------
-# The drawn sense slice, bit cell, its 3 x 3 tile (with the tile's schematic) and the 16 x 16 array:
-# GDS under build/layout/, never committed, from their committed scripts. The kit's PCell library
-# writes a fixed file name in the temporary directory, so each build gets its own TMPDIR.
+# The drawn bit cell, its 3 x 3 tile (with the tile's schematic), the 16 x 16 array, the sense slice and
+# the core of array and slices: GDS under build/layout/, never committed, from their committed scripts.
+# The slice reads its tracks from the cell's GDS and the core both GDS, so the order matters.
 LAYOUT_KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
-	mkdir -p build/layout/tmp_slice build/layout/tmp_cell build/layout/tmp_tile build/layout/tmp_array
-	TMPDIR=build/layout/tmp_slice $(LAYOUT_KLAYOUT) -r layout/sense_slice.py
+	mkdir -p build/layout/tmp_slice build/layout/tmp_cell build/layout/tmp_tile build/layout/tmp_array build/layout/tmp_core
 	TMPDIR=build/layout/tmp_cell $(LAYOUT_KLAYOUT) -r layout/bitcell.py
 	TMPDIR=build/layout/tmp_tile $(LAYOUT_KLAYOUT) -rd rows=3 -rd cols=3 -rd name=bitcell_tile -r layout/array.py
 	TMPDIR=build/layout/tmp_array $(LAYOUT_KLAYOUT) -r layout/array.py
+	TMPDIR=build/layout/tmp_slice $(LAYOUT_KLAYOUT) -r layout/sense_slice.py
+	TMPDIR=build/layout/tmp_core $(LAYOUT_KLAYOUT) -r layout/core.py
 	$(PYTHON) tools/gen_array.py --tile build/layout/bitcell_tile.sp
 
 # Per-cell loads of the drawn cell from the centre of its extracted 3 x 3 tile: loads-fresh writes
@@ -119,7 +120,7 @@ plots: $(PLOT_VENV)/bin/python
 
 datasheet:
 	$(PYTHON) tools/datasheet.py --run "$(RUN)" build/signoff/sram build/signoff/slice build/signoff/bitcell \
-	  build/signoff/array
+	  build/signoff/array build/signoff/core
 
 # Everything built
 clean:

@@ -444,8 +444,11 @@ on a clean clone named in ``doc/datasheet.md``.
        capacitors do not, and the simulated row was the edge row WL15, 12 % lighter in wire than an
        inner one.
      - medium
-     - @@E1FIX
-     - @@E1RUN
+     - ``tools/gen_array.py``: lump devices at ``pre_layout=0`` with the access device's W and L read
+       from ``cells/bitcell.sp``; plain capacitors from ``cells/bitcell_loads.txt``; row 15 given the
+       rest of an inner row's wire as a plain capacitor (``doc/design-notes.md``, section 2).
+     - Rows ``array_crit_bl_cap`` and ``array_crit_wl_cap`` (``signoff/array.toml``, bench
+       ``array_caps``, a charge step on both netlists), at most 3 % at every corner (run L).
    * - E2
      - The array's lowest n-well (VDD) starts 1.32 um above the seam and its ties reach 0.18 um
        (Activ) and 0.26 um (pSD) into the slice; NW.b1 asks 1.8 um between wells on different nets.

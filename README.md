@@ -10,8 +10,9 @@ cycle and an access.
 
 The circuits are hand-written SPICE in `cells/`, one block a file, with the reason for each size beside
 its device. The core is drawn by klayout.db scripts: the bit cell under the kit's ordinary logic rules
-(`layout/bitcell.py`), its 16 x 16 array by abutment (`layout/array.py`) and the sense slice with the
-kit's PCells (`layout/sense_slice.py`). Every bench that holds the cell or the slice simulates its
+(`layout/bitcell.py`), its 16 x 16 array by abutment (`layout/array.py`), the sense slice two cells
+wide from plain shapes (`layout/sense_slice.py`) and the core, the array over eight slices by abutment
+(`layout/core.py`). Every bench that holds the cell or the slice simulates its
 extracted netlist; the periphery's blocks are schematics with junction areas and estimated wire loads.
 
 ## 2. Block diagram
@@ -121,8 +122,8 @@ The make targets are these.
   with a power-down and wake between write and read) at typical.
 - `make test`: checks that the generated netlists and stimulus are up to date, and runs the project's
   tests (`tests/`).
-- `make layout`: draws the sense slice, the bit cell, its 3 x 3 tile and the array into `build/layout/`
-  (GDS, never committed).
+- `make layout`: draws the bit cell, its 3 x 3 tile, the array, the sense slice and the core into
+  `build/layout/` (GDS, never committed).
 - `make loads-fresh` and `make loads`: the drawn cell's per-cell line loads from the extracted tile into
   `build/layout/bitcell_loads.txt`; `make loads` also renews the committed `cells/bitcell_loads.txt`
   (then `make generate`).
@@ -134,7 +135,8 @@ The make targets are these.
 - `make signoff`: `signoff run` on each configuration in `signoff/` (takes long: start it in the
   background).
 - `make plots` and `make datasheet RUN="..."`: the datasheet's plots and figures from a finished
-  `make signoff`, with RUN naming that run.
+  `make signoff`, with RUN naming that run; `make plots` installs Matplotlib into a virtual environment
+  under `build/` the first time.
 - `make regressions`: the two runs that once stopped ngspice, at tt: `crit_path` with seeds 1 to 3 and
   `access` with the planted MPSA fault (which sign-off runs in `slice.toml` alone).
 - `make crossings`: each block's shortest bench and the macro's `access` and `crit_path`, once at each of the
@@ -149,13 +151,15 @@ and `make model-parameters`, then `signoff run` on each configuration in `signof
   `signoff/parts/`.
 - `bitcell.toml`: DRC, LVS and extraction of the drawn cell, its read noise margin at eight corners
   and its layout fault.
-- `array.toml`: DRC, LVS and extraction of the drawn array and tile, the array's area and its bit lines'
-  crosstalk.
+- `array.toml`: DRC, LVS and extraction of the drawn array and tile, the array's area, its bit lines'
+  crosstalk, and `array_crit`'s line loads against the drawn array's.
 - `slice.toml`: DRC, LVS and extraction of the drawn slice, its own rows and its faults.
+- `core.toml`: DRC, LVS and extraction of the core (the array over eight slices), its area, a read of the
+  farthest row through the extracted core beside the same read on `array_crit`, and its layout fault.
 
 ## 6. Layout of the repository
 - `cells/`: the circuits (hand-written SPICE; generated files say so in their first lines).
-- `layout/`: the layout scripts of the bit cell, the array and the sense slice.
+- `layout/`: the layout scripts of the bit cell, the array, the sense slice and the core.
 - `rtl/` and `flow/`: the sequencer and its flow script and settings.
 - `model/`: the timed model, the harness that drives it from timed pin events, and its parameters at each
   corner (`model/parameters/`, generated).
@@ -169,7 +173,7 @@ and `make model-parameters`, then `signoff run` on each configuration in `signof
   deliberate bugs in copies of the sequencer, model event files, margin sweeps), `tests/faults/` the
   planted faults.
 - `signoff/`: `sram.toml` with its parts in `signoff/parts/`, `bitcell.toml`, `array.toml`, `slice.toml`,
-  the locked `sram.limits.toml`, and `pending`.
+  `core.toml`, the locked `sram.limits.toml`, and `pending`.
 - `doc/`: `datasheet.md` (generated from `datasheet.in.md`) with its plots, `blocks.md` (the reasons behind
   the blocks' sizes), `design-notes.md` (failures met, causes and fixes), `design_review.rst` (the review
   table) and `crossings.md` (the crossings' figures).

@@ -21,8 +21,10 @@ block runs at the same corner.
 
 The drawn core is the bit cell, 2.84 x 2.20 um (6.25 um2 between its mirror lines) under the kit's
 ordinary logic rules, with its substrate and n-well ties on its corners and Metal2 shields between
-neighbouring columns; the 16 x 16 array of it by abutment, {{extreme array_area max .1f}} um2; and the sense
-slice, 23.00 x 24.76 um, not yet at the array's pitch of two cells (5.68 um).
+neighbouring columns, both on VSS; the 16 x 16 array of it by abutment, {{extreme array_area max .1f}} um2; the
+sense slice, two cells wide (5.68 x 28.58 um between its edges), with its bit lines entering on the
+array's tracks; and the core, the array over its eight slices by abutment, {{extreme core_area max .1f}} um2
+with the shapes that reach past its edges (45.44 x 63.78 um between them).
 
 ## 2. Pins
 The macro's pins are these, in the order of its SPICE subcircuit `sram256`.
@@ -193,10 +195,18 @@ mismatch.
 | wake_vdd_min, lowest VDD at the pin after the release, % of the supply | at least 95 | {{row wake_vdd_min tt .2f}} | {{row wake_vdd_min ss_hot .2f}} | {{row wake_vdd_min ss_cold .2f}} | {{row wake_vdd_min ff_hot .2f}} | {{row wake_vdd_min sf_cold .2f}} |
 | pd_settled, VDDP's drift over the power-down window's last tenth, mV | at most 0.5 | | | | {{row pd_settled ff_hot .2g}} | |
 | clamp_energy, the half-selected columns' clamps, pJ a read | at most 0.6 | {{row clamp_energy tt .3f}} | | | | |
+| sa_offset_nominal, offset without mismatch, mV | -2 to 2 | {{row sa_offset_nominal tt .2f}} | {{row sa_offset_nominal ss_hot .2f}} | {{row sa_offset_nominal ss_cold .2f}} | {{row sa_offset_nominal ff_hot .2f}} | {{row sa_offset_nominal sf_cold .2f}} |
+| sa_offset_budget, sigma of 40 seeds against the plan's budget, mV | at most 8 | {{row sa_offset_budget tt .2f}} | | | | |
+| access_cap_wcs, access with extracted capacitors scaled by 1.1, ns | at most 4.0 | | {{row access_cap_wcs ss_hot .3f}} | {{row access_cap_wcs ss_cold .3f}} | | |
+| wake_q_quiet, Q's last crossing of half the supply before READY, ns | at least 1 | {{row wake_q_quiet tt .2f}} | {{row wake_q_quiet ss_hot .2f}} | {{row wake_q_quiet ss_cold .2f}} | {{row wake_q_quiet ff_hot .2f}} | {{row wake_q_quiet sf_cold .2f}} |
 
 The in-rush rows hold the header's turn-on: 15 mA through the bench's 3-ohm supply path is 45 mV, under
 5 % of 1.08 V, and 100 mA/ns across 1 nH of package and grid is 0.1 V of bounce. The clamp row holds the
 plan's budget line for the clamps of the eight half-selected columns, 8 x I_cell x t_WL x VDD.
+Sign-off's extraction writes plain capacitors, which no cap corner scales; access_cap_wcs reruns the
+access bench with every extracted capacitor scaled by the kit's 1.1 of its wcs cap corner, at the two
+corners where access is longest. After a release, Q follows the output latch as it comes up with
+VDDP; wake_q_quiet holds every such move of Q at least 1 ns before READY rises.
 
 ### 5.1 The bit cell
 The cell's margins are judged on the cell extracted from its layout. The read static noise margin is
@@ -236,6 +246,24 @@ line across the mirror line, on the extracted array; the cells' Metal2 shields h
 |---|---|---|---|---|---|---|
 | array_area, um2 | at most 1664 | {{extreme array_area max .1f}} | | | | |
 | array_bl_crosstalk, % | at most 10 | {{row array_bl_crosstalk tt .2f}} | {{row array_bl_crosstalk ss_hot .2f}} | {{row array_bl_crosstalk ss_cold .2f}} | {{row array_bl_crosstalk ff_hot .2f}} | {{row array_bl_crosstalk sf_cold .2f}} |
+| array_crit_bl_cap, lumped against drawn bit lines, % | at most 3 | {{row array_crit_bl_cap tt .2f}} | {{row array_crit_bl_cap ss_hot .2f}} | {{row array_crit_bl_cap ss_cold .2f}} | {{row array_crit_bl_cap ff_hot .2f}} | {{row array_crit_bl_cap sf_cold .2f}} |
+| array_crit_wl_cap, lumped against drawn word lines, % | at most 3 | {{row array_crit_wl_cap tt .2f}} | {{row array_crit_wl_cap ss_hot .2f}} | {{row array_crit_wl_cap ss_cold .2f}} | {{row array_crit_wl_cap ff_hot .2f}} | {{row array_crit_wl_cap sf_cold .2f}} |
+
+The two line-load rows hold `array_crit`, the netlist that the macro's benches simulate, to the drawn
+array: each line's capacitance is measured by a charge step on both netlists, and the row gives the
+largest error over the lumped and the simulated lines.
+
+### 5.3 The core
+The core's rows read as follows. Its area includes the shapes that reach past its edges. The split row
+is a read of the row farthest from the slices through the extracted core, with the controls driven by
+the bench at the macro's timing at tt; the data lines' split at SAE is judged against the bit-line
+floor. The same read on `array_crit` with the extracted slices stands beside it.
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| core_area, um2 | at most 3500 | {{extreme core_area max .1f}} | | | | |
+| core_split_at_sae, DL-DLB at SAE, mV | at least 72 | {{row core_split_at_sae tt .1f}} | {{row core_split_at_sae ss_hot .1f}} | {{row core_split_at_sae ss_cold .1f}} | {{row core_split_at_sae ff_hot .1f}} | {{row core_split_at_sae sf_cold .1f}} |
+| core_split_on_crit (stretch), the same on array_crit, mV | at least 72 | {{row core_split_on_crit tt .1f}} | {{row core_split_on_crit ss_hot .1f}} | {{row core_split_on_crit ss_cold .1f}} | {{row core_split_on_crit ff_hot .1f}} | {{row core_split_on_crit sf_cold .1f}} |
 
 ## 6. Margins
 The margins below are the distance from each binding row's worst corner to its limit.
@@ -259,10 +287,13 @@ None of the specification's binding rows is open. These are not met:
 - wake_fast (stretch, at most 5 ns): the first read after a release is taken at the next CLK rise, so
   release to data is a clock period and an access (section 4).
 - clamp_energy (the project's row, the plan's budget line of 0.6 pJ a read): {{row clamp_energy tt .3f}} pJ at
-  tt. The read's word line ends about 0.25 ns after SAE, which waits for a split far above the 72 mV
-  floor; stage 3 of the plan ends the word line at SAE.
-- The plan's CI budget of 240 CPU-minutes is not met; it is a budget of the project, not of the macro.
-- The sense slice is not yet at the array's pitch of two cells, and the core is not drawn.
+  tt. The far word line falls 0.46 ns (tt) to 0.79 ns (ss_hot) after SAE, which waits for a split far
+  above the 72 mV floor; stage 3 of the plan ends the word line at SAE.
+- The plan's CI budget of 240 CPU-minutes is a budget of the project, not of the macro; `signoff/pending`
+  says whether the last clean-clone run met it.
+- Sign-off's extraction writes plain capacitors that no cap corner scales (access_cap_wcs stands in), and
+  the kit's DRC deck as sign-off runs it does not judge the spacing of n-wells on different nets
+  (an own check of the core stands in).
 
 ## 8. The timed model
 `model/sram256.sv` is a SystemVerilog model of the macro with the same pins and a real output, IDD_UA,
@@ -313,9 +344,13 @@ The sense amplifier's offset over 40 mismatch samples at tt:
 
 ![offset histogram](offset_histogram.png)
 
-The drawn sense slice (23.00 x 24.76 um):
+The drawn sense slice (5.68 x 28.58 um), with its top edge under the array:
 
 ![sense slice layout](sense_slice_layout.png)
+
+The core: the 16 x 16 array over its eight slices ({{extreme core_area max .1f}} um2):
+
+![core layout](core_layout.png)
 
 The bit cell's read butterfly at tt and at its worst corner, extracted (`signoff/bitcell.toml`):
 

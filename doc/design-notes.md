@@ -51,6 +51,26 @@ bit cell) as extracted from its layout and the other blocks as schematics.
   The rest of each bit line's capacitance is to the cell's storage nodes (0.135 fF to Q or QB), the
   word lines (0.093 fF), the other bit line of the column (0.037 fF) and the next column's bit line
   past the shield (0.030 fF).
+- **The lumped array matched the drawn one only by luck.** `array_crit`'s lump devices kept the kit's
+  `pre_layout=1`, their wire was `cparasitic`, which scales with the cap corner while extracted
+  capacitors do not, and its simulated row, WL15, is an edge row with no word line beyond its VSS edge.
+  A charge step on both netlists at tt (`array_caps`, cells storing 0; the bit line steps 0.3 V down
+  from VDD with its word line low, the word line from 0 to VDD with the bit lines at VDD) gives, on the
+  extracted `array16x16`, BL14 18.25 fF, BL15 (edge column) 17.95 fF, WL14 (inner row) 32.67 fF and
+  WL15 (edge row) 29.08 fF. The old lumps gave BL14 18.51 fF (+1.4 %), WL14 36.23 fF (+10.9 %) and
+  WL15 29.85 fF (-8.6 % against an inner row). Fix: lump devices at `pre_layout=0` with the access
+  device's W and L read from `cells/bitcell.sp`, plain capacitors, and row 15 given the rest of an inner
+  row's wire, 16 x (1.4487 - 1.2641) fF to VSS (a lone extracted cell holds 1.2641 fF of WL wire). All
+  15 Q-side gates lumped at VSS made WL14 3.2 to 4.0 % heavier than drawn; the Q-side device is
+  saturated with Q about 0.1 V up in a read, so 5 of the 15 sit at VSS and the rest at VDD. Now BL14
+  is +0.22 %, BL15 +0.99 %, BLB15 -0.64 %, WL14 +0.24 % and WL15 +0.40 % against the drawn row 14, and
+  the worst over the five corners 1.00 % (BL) and 0.46 % (WL) (rows `array_crit_bl_cap` and
+  `array_crit_wl_cap`, `signoff run signoff/array.toml`, 2026-12-25 17:40 UTC). Access at ss_hot moved
+  from 3.216 to 3.220 ns and the bit-line split at SAE from 560 to 540 mV (`signoff sim
+  signoff/sram.toml access`, the slice before it was drawn at pitch).
+- **Summed current samples misread a charge by up to 3 %** with the time step. The `array_caps` bench
+  integrates a meter's current in the simulator instead; a 2 ps and a 10 ps step then agree to four
+  digits.
 - **A lone cell failed latch-up and left floating wells** when its ties were meant to sit in tap rows.
   Fix: a tie square on each corner of the cell, whole in it and overlapped by the mirrored neighbours;
   the cell passes DRC and LVS alone (`signoff/bitcell.toml`).
@@ -115,6 +135,46 @@ bit cell) as extracted from its layout and the other blocks as schematics.
   kept. In run J (the `.ci/run` on a clean clone of 2026-12-25, 02:14 UTC) the 40 mismatch samples
   average +0.11 mV with a sigma of 5.82 mV, and the worst split at SAE, 473.7 mV at sf_cold, is 81 times
   that sigma.
+
+- **The slice was 23.0 um wide for two 2.84 um columns, so it could not sit under the array.** It is
+  now drawn 5.68 x 28.58 um (the plan's estimate was 20.6 um tall) from plain shapes in four rows by
+  well: VDDP (precharge, hold PMOS, inverter), NMOS (write driver, column selects), VDD (column selects,
+  amplifier PMOS) and NMOS (amplifier). The amplifier's NMOS are two elements of one Activ each (SO,
+  latch, X, input, T, input, XB, latch, SOB), the second mirrored, so that both pairs lie A B B A along
+  the column between dummy poly lines; each element, and each pair of the amplifier's PMOS, is alike
+  under a turn by 180 degrees that swaps the sides, and each pair's columns are drawn to one length.
+  Extracted, X and XB carry 3.338 and 3.342 fF of wire, SO and SOB 7.906 and 7.898 fF, DL and DLB
+  13.644 and 13.622 fF (`signoff extract signoff/slice.toml sense_slice`, 2026-12-25). Without
+  mismatch the offset is +0.23, -0.06, +0.15, +0.05 and +0.14 mV at tt, ss_hot, ss_cold, ff_hot and
+  sf_cold (`signoff sim signoff/sram.toml sa_offset --samples 0`); 40 seeds at tt give a sigma of 7.69 mV and a mean of
+  +0.68 mV, where the schematic gives 6.90 mV. The early-split ratio of `access` is 0.616 to 0.686 and
+  access 3.215 ns at ss_hot and 3.235 ns at ss_cold; `signoff run signoff/slice.toml` passes (2026-12-25,
+  18:19 UTC). Two traps met on the way: Magic reads Via1 through a closing of about 0.11 um, so the
+  vias of X and XB, exactly a via space apart, were joined in LVS while KLayout's DRC passed them; and
+  the kit's DRC deck did not flag NW.b1 between a VDD and a VDDP well planted 1.5 um apart, so the
+  VDDP well keeps 1.80 um from the array's wells by construction, measured on three slices under a
+  piece of the array.
+
+- **Would the lumped benches stand for the drawn core?** `core_read` reads the farthest row through the
+  extracted core (the array over eight slices by abutment) and, on the same ideal sources, through
+  `array_crit` with the extracted cells and slices; the controls follow the macro's tt timing at every
+  corner. The data lines' split at SAE, worst over both reads and the eight bits, reads as follows
+  (`signoff run signoff/core.toml`, 2026-12-25 17:48 UTC, extracted): the lumped netlist reads 0.7 to
+  1.6 % high, well inside the 3 % to which `array_crit`'s loads are held.
+
+  | corner | extracted core, mV | array_crit, mV | difference, mV |
+  |---|---|---|---|
+  | tt      | 333.2 | 338.0 | -4.8 |
+  | ss_hot  | 183.1 | 185.2 | -2.1 |
+  | ss_cold | 181.7 | 183.0 | -1.3 |
+  | ff_hot  | 523.4 | 528.8 | -5.4 |
+  | sf_cold | 219.5 | 220.9 | -1.5 |
+
+- **A flattened core's repeated labels would join nets.** Sign-off's LVS flattens the core and Magic
+  joins unconnected shapes that carry the same text, so the slices' `BL0` labels would short the
+  array's BL0, BL2, ... BL14. `layout/core.py` clears every text in its copies of the array and slice
+  and labels only the core's ports; the planted fault `core_bit_line_broken_at_seam`, a bit line's
+  Metal2 cut under the seam in one slice, then fails LVS (661 nets against 660).
 
 ## 5. Benches and simulation
 - **The access bench took 6 min 18 s for 150 ns at tt** (sram_crit, about 1,700 devices, `method=gear
