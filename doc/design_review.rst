@@ -340,8 +340,11 @@ The last table holds the repairs that the review of the built macro asked for.
      - The sense slice is 23.0 um wide for two columns of 2.84 um cells, so it cannot sit under the
        array.
      - high
-     - None yet: the slice is redrawn two cells wide (5.68 um) with the core in the next piece of work.
-     - Open in ``signoff/pending`` (``slice_pitch``).
+     - ``layout/sense_slice.py`` draws the slice two cells wide (5.68 x 28.58 um) in four rows by well,
+       with its bit lines entering on the array's Metal2 tracks, read from the cell's layout;
+       ``layout/core.py`` places the array over eight slices by abutment.
+     - DRC and LVS of the slice (``signoff/slice.toml``) and of the core (``signoff/core.toml``), run L;
+       rows ``sa_offset_nominal`` and ``sa_offset_budget`` (``signoff/sram.toml``).
    * - V2
      - The cell behind every bit-line load had never been drawn, and nothing bounded its read
        stability or writability under mismatch.
@@ -453,8 +456,11 @@ on a clean clone named in ``doc/datasheet.md``.
      - The array's lowest n-well (VDD) starts 1.32 um above the seam and its ties reach 0.18 um
        (Activ) and 0.26 um (pSD) into the slice; NW.b1 asks 1.8 um between wells on different nets.
      - high
-     - @@E2FIX
-     - DRC of the core (``signoff/core.toml``, run L).
+     - The slice's top edge drawn as the cell's mirror (VSS rail and ties on the seam); its VDDP well
+       placed NW.b1 below the array's lowest n-well, read from the cell's layout; its wells run across
+       its side edges. The kit's DRC deck as sign-off runs it does not judge NW.b1, so an own check of
+       the core's wells stands in (``signoff/pending``).
+     - DRC of the core (``signoff/core.toml``, run L); row ``core_well_spacing``.
    * - E3
      - A flattened core's repeated labels would short the array's bit lines through the slices'
        ``BL0`` labels and hide an open at a seam behind repeated ``SAE`` labels.

@@ -257,11 +257,14 @@ largest error over the lumped and the simulated lines.
 The core's rows read as follows. Its area includes the shapes that reach past its edges. The split row
 is a read of the row farthest from the slices through the extracted core, with the controls driven by
 the bench at the macro's timing at tt; the data lines' split at SAE is judged against the bit-line
-floor. The same read on `array_crit` with the extracted slices stands beside it.
+floor. The same read on `array_crit` with the extracted slices stands beside it. The well-spacing row
+is the project's own check of the kit's NW.b1 rule between the slices' VDDP wells and the array's VDD
+wells, which the kit's DRC deck as sign-off runs it does not judge.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|---|
 | core_area, um2 | at most 3500 | {{extreme core_area max .1f}} | | | | |
+| core_well_spacing, n-wells on different nets, um | at least 1.8 | {{row core_well_spacing tt .3f}} | | | | |
 | core_split_at_sae, DL-DLB at SAE, mV | at least 72 | {{row core_split_at_sae tt .1f}} | {{row core_split_at_sae ss_hot .1f}} | {{row core_split_at_sae ss_cold .1f}} | {{row core_split_at_sae ff_hot .1f}} | {{row core_split_at_sae sf_cold .1f}} |
 | core_split_on_crit (stretch), the same on array_crit, mV | at least 72 | {{row core_split_on_crit tt .1f}} | {{row core_split_on_crit ss_hot .1f}} | {{row core_split_on_crit ss_cold .1f}} | {{row core_split_on_crit ff_hot .1f}} | {{row core_split_on_crit sf_cold .1f}} |
 

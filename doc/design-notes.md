@@ -153,7 +153,10 @@ bit cell) as extracted from its layout and the other blocks as schematics.
   vias of X and XB, exactly a via space apart, were joined in LVS while KLayout's DRC passed them; and
   the kit's DRC deck did not flag NW.b1 between a VDD and a VDDP well planted 1.5 um apart, so the
   VDDP well keeps 1.80 um from the array's wells by construction, measured on three slices under a
-  piece of the array.
+  piece of the array. The deck's connectivity joins Cont to Activ that is not cut at the gates, so
+  every source meets its drain and all the core's wells form one net; the own row
+  `core_well_spacing` (`tools/well_spacing.py`) joins each well to a port label through its taps and
+  reads 1.800 um on the core, and 1.4 um with the slices moved 0.4 um up.
 
 - **Would the lumped benches stand for the drawn core?** `core_read` reads the farthest row through the
   extracted core (the array over eight slices by abutment) and, on the same ideal sources, through
