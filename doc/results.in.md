@@ -41,6 +41,15 @@ Icarus and OpenROAD. Every corner's figure is in `doc/datasheet.md`.
 | wake_inrush_slope, mA/ns | {{extreme wake_inrush_slope max .1f}} | at most 100 | {{margin wake_inrush_slope max 100 .1f}} | {{worst wake_inrush_slope max}} |
 | wake_vdd_min, % of the supply | {{extreme wake_vdd_min min .2f}} | at least 95 | {{margin wake_vdd_min min 95 .2f}} | {{worst wake_vdd_min min}} |
 | clamp_energy, pJ a read | {{extreme clamp_energy max .3f}} | at most 0.6 | {{margin clamp_energy max 0.6 .3f}} | tt |
+| sa_offset_nominal, without mismatch, mV | {{extreme sa_offset_nominal max .2f}} (highest), {{extreme sa_offset_nominal min .2f}} (lowest) | -2 to 2 | {{margin sa_offset_nominal max 2 .2f}}, {{margin sa_offset_nominal min -2 .2f}} | {{worst sa_offset_nominal max}}, {{worst sa_offset_nominal min}} |
+| sa_offset_budget, sigma of 40 seeds, mV | {{extreme sa_offset_budget max .2f}} | at most 8 | {{margin sa_offset_budget max 8 .2f}} | tt |
+| access_cap_wcs, extracted capacitors x 1.1, ns | {{extreme access_cap_wcs max .3f}} | at most 4.0 | {{margin access_cap_wcs max 4.0 .3f}} | {{worst access_cap_wcs max}} |
+| wake_q_quiet, ns | {{extreme wake_q_quiet min .2f}} | at least 1 | {{margin wake_q_quiet min 1 .2f}} | {{worst wake_q_quiet min}} |
+| array_crit_bl_cap, % | {{extreme array_crit_bl_cap max .2f}} | at most 3 | {{margin array_crit_bl_cap max 3 .2f}} | {{worst array_crit_bl_cap max}} |
+| array_crit_wl_cap, % | {{extreme array_crit_wl_cap max .2f}} | at most 3 | {{margin array_crit_wl_cap max 3 .2f}} | {{worst array_crit_wl_cap max}} |
+| core_area, um2 | {{extreme core_area max .1f}} | at most 3500 | {{margin core_area max 3500 .1f}} | drawn |
+| core_split_at_sae, DL-DLB, mV | {{extreme core_split_at_sae min .1f}} | at least 72 | {{margin core_split_at_sae min 72 .1f}} | {{worst core_split_at_sae min}} |
+| core_well_spacing, um | {{extreme core_well_spacing min .3f}} | at least 1.8 | {{margin core_well_spacing min 1.8 .3f}} | drawn |
 
 The specification's goal, the worst split at SAE over the offset's sigma, reads {{goal split_over_sigma .1f}}
 against at least 6. A negative margin is a row not met; each such row is in `signoff/pending` with its
