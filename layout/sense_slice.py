@@ -718,32 +718,29 @@ for y_shield in (Y_DL + PITCH, Y_DLB - PITCH):
     for x in (0.0, WIDTH):
         via(2, x, y_shield)
 
+def select_pads(x_via, y_pad, tracks):
+    """Each column's select gate pad, out to its via and up or down to its own track."""
+    for column, f in ((0, same), (1, mirror)):
+        xs = f(X_SEL_STUB)
+        m1_pad(xs, y_pad)
+        reach(xs, f(x_via), y_pad)
+        via(1, f(x_via), y_pad)
+        piece(2, f(x_via), tracks[column], y_pad)
+        via(2, f(x_via), tracks[column])
+    for y_track in tracks:
+        track(y_track)
+
+
 # SEL pads: SEL0 on their level, SEL1 a pitch higher
 Y_SEL0, Y_SEL1 = Y_PAD_SEL, Y_PAD_SEL + PITCH
-for column, f in ((0, same), (1, mirror)):
-    xs, x_via, y_track = f(X_SEL_STUB), f(X_PRE_STUB), (Y_SEL0, Y_SEL1)[column]
-    m1_pad(xs, Y_PAD_SEL)
-    reach(xs, x_via, Y_PAD_SEL)
-    via(1, x_via, Y_PAD_SEL)
-    piece(2, x_via, y_track, Y_PAD_SEL)
-    via(2, x_via, y_track)
-track(Y_SEL0)
-track(Y_SEL1)
+select_pads(X_PRE_STUB, Y_PAD_SEL, (Y_SEL0, Y_SEL1))
 
 # --------------------------------------------------------------------------------------------------
 # R3 wiring
 # --------------------------------------------------------------------------------------------------
 # SEL_N pads leave outward to their vias; their tracks lie under XPRE
 Y_SELN0, Y_SELN1 = Y_PRE - 0.50, Y_PRE - 0.50 - PITCH
-for column, f in ((0, same), (1, mirror)):
-    xs, x_via, y_track = f(X_SEL_STUB), f(X_VIA), (Y_SELN0, Y_SELN1)[column]
-    m1_pad(xs, Y_PAD_SELN)
-    reach(xs, x_via, Y_PAD_SELN)
-    via(1, x_via, Y_PAD_SELN)
-    piece(2, x_via, y_track, Y_PAD_SELN)
-    via(2, x_via, y_track)
-track(Y_SELN0)
-track(Y_SELN1)
+select_pads(X_VIA, Y_PAD_SELN, (Y_SELN0, Y_SELN1))
 
 # XPRE: SO and SOB to their columns, its gate to PRED_N on Metal4
 for strip, x_column in ((xpre.strip("SO"), X_SO), (xpre.strip("SOB"), mirror(X_SO))):

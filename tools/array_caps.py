@@ -5,12 +5,11 @@
 # Usage: python3 tools/array_caps.py TEMPLATE   (run by signoff, from the project's root)
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sramlib.runs import environment  # noqa: E402
+from sramlib.runs import environment, ngspice  # noqa: E402
 from sramlib.waves import MeasureError  # noqa: E402
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -50,18 +49,6 @@ def deck(template, header, netlist):
     text = re.sub(r"(?m)^\.include (\S+)", lambda m: f".include {(path.parent / m[1]).resolve()}", text)
     title, body = text.split("\n", 1)
     return f'{title}\n.include "{header}"\n.include "{netlist}"\n{body}'
-
-
-def run(place, text):
-    """One ngspice run in its folder; its log, or MeasureError for any failure."""
-    place.mkdir(parents=True, exist_ok=True)
-    (place / "run.sp").write_text(text)
-    with open(place / "run.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT).returncode
-    said = (place / "run.log").read_text(errors="replace")
-    if code != 0 or ERROR.search(said):
-        raise MeasureError(f"ngspice exit {code}, see {place / 'run.log'}")
-    return said
 
 
 # --------------------------------------------------------------------------------------------------
@@ -119,7 +106,7 @@ def main(argv):
         raise MeasureError("usage: array_caps.py TEMPLATE")
     place = Path(environment("SIGNOFF_DIR")) / "deck"
     text = deck(ROOT / argv[1], environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
-    for name, value in figures(measurements(run(place, text))).items():
+    for name, value in figures(measurements(ngspice(place, text, ERROR))).items():
         print(f"{name} = {value:.6g}")
 
 

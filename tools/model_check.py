@@ -24,7 +24,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from sramlib import measure  # noqa: E402
 from sramlib.schedule import EDGE, LAUNCH, PERIOD, Sequence, initial_conditions, write_files  # noqa: E402
 from sramlib.waves import MeasureError, average, crossing, read_wrdata, value_at  # noqa: E402
-from sramlib.runs import environment  # noqa: E402
+from sramlib.runs import environment, ngspice  # noqa: E402
 
 ROOT    = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "model"
@@ -240,20 +240,16 @@ def run_deck(folder, template):
     """Runs one deck in its own folder, which must run as long as its schedule; returns its
     waveforms. An ngspice error fails."""
     place = folder / Path(template).stem
-    place.mkdir(parents=True, exist_ok=True)
-    (place / "waves.txt").unlink(missing_ok=True)
     text = deck(template)
     schedule = BENCHES / f"{Path(template).stem}.json"
     if schedule.exists():
         stop = json.loads(schedule.read_text())["stop"]
         if abs(transient_stop(text) - stop) > 1e-12:
             raise MeasureError(f"{template} stops at {transient_stop(text):.4g} s, its schedule at {stop:.4g} s")
-    (place / "run.sp").write_text(text)
-    with open(place / "run.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT).returncode
-    output = (place / "run.log").read_text(errors="replace")
-    if code != 0 or ERROR.search(output):
-        raise MeasureError(f"{template}: ngspice exit {code}, see {place / 'run.log'}")
+    try:
+        ngspice(place, text, ERROR)
+    except MeasureError as error:
+        raise MeasureError(f"{template}: {error}") from None
     return read_wrdata(place / "waves.txt")
 
 

@@ -4,13 +4,12 @@
 # ==================================================================================================
 # Usage: python3 tools/scale_caps.py FACTOR BENCH TEMPLATE   (run by signoff, from the project's root)
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from post import figures  # noqa: E402
-from sramlib.runs import environment  # noqa: E402
+from sramlib.runs import environment, ngspice  # noqa: E402
 from sramlib.waves import MeasureError  # noqa: E402
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -110,16 +109,6 @@ def deck(template, header, netlist, factor):
     return text, netlist_count, cells_count
 
 
-def run(place, text):
-    place.mkdir(parents=True, exist_ok=True)
-    (place / "waves.txt").unlink(missing_ok=True)
-    (place / "run.sp").write_text(text)
-    with open(place / "run.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT).returncode
-    if code != 0 or ERROR.search((place / "run.log").read_text(errors="replace")):
-        raise MeasureError(f"ngspice exit {code}, see {place / 'run.log'}")
-
-
 # --------------------------------------------------------------------------------------------------
 # Entry point
 # --------------------------------------------------------------------------------------------------
@@ -135,7 +124,7 @@ def main(argv):
     bench, template = argv[2], ROOT / argv[3]
     place = Path(environment("SIGNOFF_DIR")) / "deck"
     text, netlist_count, cells_count = deck(template, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), factor)
-    run(place, text)
+    ngspice(place, text, ERROR)
     for name, value in figures(bench, place).items():
         print(f"{name} = {value:.6g}")
     print(f"scaled_netlist_caps = {netlist_count}")
