@@ -566,5 +566,6 @@ subject.
    * - CI time
      - Run K took 268 CPU-min on a busier machine; the review's clean-clone run took 225.6 CPU-min.
      - medium
-     - ``budget:ci_time`` stays open only while the last clean-clone run misses 240 CPU-min.
-     - Run L's CPU per configuration in its log.
+     - ``budget:ci_time`` stays open only while the last clean-clone run misses 240 CPU-min; run L
+       took 239.6 CPU-min and 57.2 min of wall time, so the row is gone.
+     - Run L's CPU per configuration in its log (``doc/design-notes.md``, section 7).

@@ -126,7 +126,8 @@ The rules themselves are these.
   data lines while CLK is low. An access in a cycle that breaks one of these is lost: the model marks Q
   unknown after a read, and the word unknown after a write.
 - Q is not valid from PD's fall until an access time after the first read: the output latch comes up
-  with its rail, and Q may pulse high for about a nanosecond after the release.
+  with its rail, and Q may pulse high (to about 0.67 V for about 1.5 ns at ss_hot) after the release.
+  Every such move ends at least {{extreme wake_q_quiet min .2f}} ns before READY rises (row wake_q_quiet).
 - RST_N is asserted while CLK is low, or in power-down. Asserted while CLK is high in an access, it
   raises WLOFF at once and cuts that access short.
 - RST_N is released by a framer flop just after a CLK rise, within the window of the table, for which

@@ -14,7 +14,7 @@ array on VDD, and wakes within a clock cycle and an access. The power-down seque
 block of 17 kit standard cells on VDD, turns the framer's SLEEP request into the macro's PD and WLOFF
 and gives READY.
 
-All figures in this datasheet come from run K, the .ci/run on a clean clone of a91ebcc started 2026-12-25 09:34 UTC, unless a figure names another run. In those runs the
+All figures in this datasheet come from run L, the .ci/run on a clean clone of 1a1a3c1 started 2026-12-25 19:15 UTC, unless a figure names another run. In those runs the
 bit cell and the sense slice are their netlists extracted from their layouts (capacitance only), the
 cells that the critical-path netlist lumps carry the drawn cell's extracted line loads, the sequencer is
 its routed netlist with extracted wire loads, and every other block is its transistor schematic with
@@ -23,8 +23,10 @@ block runs at the same corner.
 
 The drawn core is the bit cell, 2.84 x 2.20 um (6.25 um2 between its mirror lines) under the kit's
 ordinary logic rules, with its substrate and n-well ties on its corners and Metal2 shields between
-neighbouring columns; the 16 x 16 array of it by abutment, 1653.1 um2; and the sense
-slice, 23.00 x 24.76 um, not yet at the array's pitch of two cells (5.68 um).
+neighbouring columns, both on VSS; the 16 x 16 array of it by abutment, 1653.1 um2; the
+sense slice, two cells wide (5.68 x 28.58 um between its edges), with its bit lines entering on the
+array's tracks; and the core, the array over its eight slices by abutment, 2967.6 um2
+with the shapes that reach past its edges (45.44 x 63.78 um between them).
 
 ## 2. Pins
 The macro's pins are these, in the order of its SPICE subcircuit `sram256`.
@@ -101,8 +103,8 @@ reset bench, and the clock's limits are those the timed model holds the framer t
 |---|---|---|---|---|---|
 | setup of CE, WE, A, D before CLK rise, ns | 0.024 | 0.065 | 0.063 | 0.046 | 0.043 |
 | hold of CE, WE, A, D after CLK rise, ns | 0.016 | -0.005 | 0.037 | 0.015 | 0.037 |
-| VDDP at 95 % after the release, ns | 1.27 | 1.98 | 1.88 | 0.95 | 1.47 |
-| READY high before the first read's CLK rise, ns | 4.49 | 4.18 | 4.18 | 4.65 | 4.37 |
+| VDDP at 95 % after the release, ns | 1.27 | 1.96 | 1.87 | 0.97 | 1.46 |
+| READY high before the first read's CLK rise, ns | 4.49 | 4.18 | 4.18 | 4.65 | 4.39 |
 | CE and SLEEP at the sequencer, settled after CLK rise, at most, ns | 0.5 at every corner | | | | |
 | RST_N released after CLK rise, ns | 0.1 to 0.5 at every corner | | | | |
 | PD's fall to WLOFF's fall, least over every release and wake of the reset bench, ps | 4850 (logic) | | | | |
@@ -126,7 +128,8 @@ The rules themselves are these.
   data lines while CLK is low. An access in a cycle that breaks one of these is lost: the model marks Q
   unknown after a read, and the word unknown after a write.
 - Q is not valid from PD's fall until an access time after the first read: the output latch comes up
-  with its rail, and Q may pulse high for about a nanosecond after the release.
+  with its rail, and Q may pulse high (to about 0.67 V for about 1.5 ns at ss_hot) after the release.
+  Every such move ends at least 3.92 ns before READY rises (row wake_q_quiet).
 - RST_N is asserted while CLK is low, or in power-down. Asserted while CLK is high in an access, it
   raises WLOFF at once and cuts that access short.
 - RST_N is released by a framer flop just after a CLK rise, within the window of the table, for which
@@ -151,15 +154,15 @@ best-case passives at the fast one.
 | checkerboard_errors, critical row and column, bits | 0 | 0 | 0 | 0 | 0 | 0 |
 | checkerboard_bits, bits read | at least 62 | 62 | 62 | 62 | 62 | 62 |
 | checkerboard_mismatch, worst of 10 seeds, bits | 0 | 0 | | | | |
-| access, ns | at most 4.0 | 1.879 | 3.112 | 3.101 | 1.341 | 2.374 |
-| access_typical (stretch), ns | at most 2.5 | 1.879 | | | | |
-| bl_split at SAE, signed, mV | at least 72 | 506.4 | 491.4 | 492.6 | 526.0 | 392.6 |
-| sa_offset, sigma of 40 seeds, mV | at most 12 | 5.81 | | | | |
-| wake, ns | at most 20 | 11.74 | 12.98 | 12.97 | 11.22 | 12.21 |
-| wake_fast (stretch), ns | at most 5 | 11.74 | 12.98 | 12.97 | 11.22 | 12.21 |
+| access, ns | at most 4.0 | 1.971 | 3.215 | 3.235 | 1.391 | 2.449 |
+| access_typical (stretch), ns | at most 2.5 | 1.971 | | | | |
+| bl_split at SAE, signed, mV | at least 72 | 598.3 | 538.2 | 556.8 | 618.9 | 434.6 |
+| sa_offset, sigma of 40 seeds, mV | at most 12 | 7.69 | | | | |
+| wake, ns | at most 20 | 11.84 | 13.09 | 13.09 | 11.26 | 12.33 |
+| wake_fast (stretch), ns | at most 5 | 11.84 | 13.09 | 13.09 | 11.26 | 12.33 |
 | pd_current, whole macro and sequencer, uA | at most 2 | | | | 1.402 | |
-| read_power, a read every cycle, mW | at most 0.5 | 0.297 | | | | |
-| model_access, model against transistors, % | at most 10 | 0.61 | 1.04 | 0.22 | 0.31 | 0.88 |
+| read_power, a read every cycle, mW | at most 0.5 | 0.309 | | | | |
+| model_access, model against transistors, % | at most 10 | 1.09 | 0.36 | 0.87 | 0.24 | 0.11 |
 | seq_bench, failed checks | 0 | 0 | | | | |
 | seq_reset, unknown outputs | 0 | 0 | | | | |
 | seq_route, routing violations | 0 | 0 | | | | |
@@ -176,29 +179,37 @@ mismatch.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|---|
-| mpsa_early_split, SO-SOB just before SAE, mV | at least 36 | 177.4 | 183.1 | 170.5 | 211.1 | 168.2 |
-| mpsa_early_split_ratio, SO split over DL split | at least 0.5 | 0.617 | 0.641 | 0.636 | 0.664 | 0.669 |
-| bl_held_min, held bit lines in a read, % of VDD | at least 60 | 75.0 | 78.1 | 80.5 | 73.9 | 79.3 |
+| mpsa_early_split, SO-SOB just before SAE, mV | at least 36 | 213.5 | 193.7 | 183.4 | 261.5 | 179.2 |
+| mpsa_early_split_ratio, SO split over DL split | at least 0.5 | 0.616 | 0.619 | 0.620 | 0.686 | 0.645 |
+| bl_held_min, held bit lines in a read, % of VDD | at least 60 | 75.4 | 78.4 | 80.5 | 74.4 | 83.0 |
 | wake_retained_errors, bits | 0 | 0 | 0 | 0 | 0 | 0 |
-| model_split, the model's split at SAE, mV | at least 72 | 520.4 | 495.5 | 465.1 | 550.3 | 386.4 |
-| model_rail_recovery, ns | at most 4.85 | 1.09 | 1.68 | 1.51 | 0.86 | 1.18 |
+| model_split, the model's split at SAE, mV | at least 72 | 634.8 | 576.6 | 576.4 | 639.0 | 465.6 |
+| model_rail_recovery, ns | at most 4.85 | 1.11 | 1.70 | 1.52 | 0.87 | 1.19 |
 | seq_sleep_current, sequencer asleep, CLK running, uA | at most 0.3 | | | | 0.2827 | |
-| sa_offset_kat_pos, search with a +20 mV input offset, mV | 18.5 to 21.5 | 18.51 | | | | |
-| sa_offset_kat_neg, search with a -20 mV input offset, mV | -21.5 to -18.5 | -21.50 | | | | |
-| slice_so_over_dl, drawn slice alone | at least 0.5 | 0.837 | 0.770 | 0.781 | 0.769 | 0.837 |
-| access_budget, the plan's stage-2 budget for access, ns | at most 3.3 | 1.879 | 3.112 | 3.101 | 1.341 | 2.374 |
-| model_split_cut, the model's split against the cut's, % | at most 10 | 1.82 | 0.77 | 6.46 | 4.49 | 0.87 |
+| sa_offset_kat_pos, search with a +20 mV input offset, mV | 18.5 to 21.5 | 20.24 | | | | |
+| sa_offset_kat_neg, search with a -20 mV input offset, mV | -21.5 to -18.5 | -19.78 | | | | |
+| slice_so_over_dl, drawn slice alone | at least 0.5 | 0.843 | 0.780 | 0.791 | 0.770 | 0.846 |
+| access_budget, the plan's stage-2 budget for access, ns | at most 3.3 | 1.971 | 3.215 | 3.235 | 1.391 | 2.449 |
+| model_split_cut, the model's split against the cut's, % | at most 10 | 0.25 | 4.64 | 0.87 | 4.29 | 2.32 |
 | seq_reset_recovery, least PD fall to WLOFF fall after a reset release, RTL, ps | at least 4850 | 4850 | | | | |
 | seq_routed_recovery, the same on the routed netlist, ps | at least 4850 | 4850 | | | | |
-| wake_inrush_peak, supply current from the release to the first access edge, mA | at most 15 | 5.94 | 3.59 | 3.99 | 7.94 | 4.99 |
-| wake_inrush_slope, steepest rise of that current over 50 ps, mA/ns | at most 100 | 44.6 | 18.9 | 21.4 | 69.6 | 30.4 |
+| wake_inrush_peak, supply current from the release to the first access edge, mA | at most 15 | 5.93 | 3.59 | 3.99 | 7.92 | 4.98 |
+| wake_inrush_slope, steepest rise of that current over 50 ps, mA/ns | at most 100 | 44.5 | 18.9 | 21.2 | 69.5 | 30.4 |
 | wake_vdd_min, lowest VDD at the pin after the release, % of the supply | at least 95 | 98.52 | 98.73 | 99.15 | 97.70 | 98.94 |
-| pd_settled, VDDP's drift over the power-down window's last tenth, mV | at most 0.5 | | | | 1.1e-05 | |
-| clamp_energy, the half-selected columns' clamps, pJ a read | at most 0.6 | 0.707 | | | | |
+| pd_settled, VDDP's drift over the power-down window's last tenth, mV | at most 0.5 | | | | 9.1e-06 | |
+| clamp_energy, the half-selected columns' clamps, pJ a read | at most 0.6 | 0.714 | | | | |
+| sa_offset_nominal, offset without mismatch, mV | -2 to 2 | 0.23 | -0.06 | 0.15 | 0.05 | 0.14 |
+| sa_offset_budget, sigma of 40 seeds against the plan's budget, mV | at most 8 | 7.69 | | | | |
+| access_cap_wcs, access with extracted capacitors scaled by 1.1, ns | at most 4.0 | | 3.261 | 3.275 | | |
+| wake_q_quiet, Q's last crossing of half the supply before READY, ns | at least 1 | 4.46 | 3.92 | 5.70 | 4.66 | 3.97 |
 
 The in-rush rows hold the header's turn-on: 15 mA through the bench's 3-ohm supply path is 45 mV, under
 5 % of 1.08 V, and 100 mA/ns across 1 nH of package and grid is 0.1 V of bounce. The clamp row holds the
 plan's budget line for the clamps of the eight half-selected columns, 8 x I_cell x t_WL x VDD.
+Sign-off's extraction writes plain capacitors, which no cap corner scales; access_cap_wcs reruns the
+access bench with every extracted capacitor scaled by the kit's 1.1 of its wcs cap corner, at the two
+corners where access is longest. After a release, Q follows the output latch as it comes up with
+VDDP; wake_q_quiet holds every such move of Q at least 1 ns before READY rises.
 
 ### 5.1 The bit cell
 The cell's margins are judged on the cell extracted from its layout. The read static noise margin is
@@ -237,34 +248,58 @@ line across the mirror line, on the extracted array; the cells' Metal2 shields h
 | row | limit | tt | ss_hot | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|---|
 | array_area, um2 | at most 1664 | 1653.1 | | | | |
-| array_bl_crosstalk, % | at most 10 | 2.66 | 2.63 | 2.64 | 2.68 | 2.65 |
+| array_bl_crosstalk, % | at most 10 | 2.62 | 2.59 | 2.60 | 2.64 | 2.61 |
+| array_crit_bl_cap, lumped against drawn bit lines, % | at most 3 | 0.99 | 0.98 | 0.99 | 1.00 | 0.99 |
+| array_crit_wl_cap, lumped against drawn word lines, % | at most 3 | 0.40 | 0.41 | 0.41 | 0.46 | 0.40 |
+
+The two line-load rows hold `array_crit`, the netlist that the macro's benches simulate, to the drawn
+array: each line's capacitance is measured by a charge step on both netlists, and the row gives the
+largest error over the lumped and the simulated lines.
+
+### 5.3 The core
+The core's rows read as follows. Its area includes the shapes that reach past its edges. The split row
+is a read of the row farthest from the slices through the extracted core, with the controls driven by
+the bench at the macro's timing at tt; the data lines' split at SAE is judged against the bit-line
+floor. The same read on `array_crit` with the extracted slices stands beside it. The well-spacing row
+is the project's own check of the kit's NW.b1 rule between the slices' VDDP wells and the array's VDD
+wells, which the kit's DRC deck as sign-off runs it does not judge.
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| core_area, um2 | at most 3500 | 2967.6 | | | | |
+| core_well_spacing, n-wells on different nets, um | at least 1.8 | 1.800 | | | | |
+| core_split_at_sae, DL-DLB at SAE, mV | at least 72 | 333.2 | 183.1 | 181.7 | 523.4 | 219.5 |
+| core_split_on_crit (stretch), the same on array_crit, mV | at least 72 | 338.0 | 185.2 | 183.0 | 528.8 | 220.9 |
 
 ## 6. Margins
 The margins below are the distance from each binding row's worst corner to its limit.
 
 | row | worst corner | margin |
 |---|---|---|
-| access | ss_hot | 0.888 ns |
-| bl_split | sf_cold | 320.6 mV |
-| sa_offset | tt | 6.19 mV |
-| wake | ss_hot | 7.02 ns |
+| access | ss_cold | 0.765 ns |
+| bl_split | sf_cold | 362.6 mV |
+| sa_offset | tt | 4.31 mV |
+| wake | ss_cold | 6.91 ns |
 | pd_current | ff_hot | 0.598 uA |
-| read_power | tt | 0.203 mW |
-| model_access | ss_hot | 8.96 % |
+| read_power | tt | 0.191 mW |
+| model_access | tt | 8.91 % |
 | seq_hold_fast, the tightest slack | fast Liberty corner | 0.071 ns |
 
 The specification's goal for the split, the worst split at SAE over the offset's sigma, must be at
-least 6; it reads 67.6.
+least 6; it reads 56.5.
 
 ## 7. What is not met
 None of the specification's binding rows is open. These are not met:
 - wake_fast (stretch, at most 5 ns): the first read after a release is taken at the next CLK rise, so
   release to data is a clock period and an access (section 4).
-- clamp_energy (the project's row, the plan's budget line of 0.6 pJ a read): 0.707 pJ at
-  tt. The read's word line ends about 0.25 ns after SAE, which waits for a split far above the 72 mV
-  floor; stage 3 of the plan ends the word line at SAE.
-- The plan's CI budget of 240 CPU-minutes is not met; it is a budget of the project, not of the macro.
-- The sense slice is not yet at the array's pitch of two cells, and the core is not drawn.
+- clamp_energy (the project's row, the plan's budget line of 0.6 pJ a read): 0.714 pJ at
+  tt. The far word line falls 0.46 ns (tt) to 0.79 ns (ss_hot) after SAE, which waits for a split far
+  above the 72 mV floor; stage 3 of the plan ends the word line at SAE.
+- The plan's CI budget of 240 CPU-minutes is a budget of the project, not of the macro; `signoff/pending`
+  says whether the last clean-clone run met it.
+- Sign-off's extraction writes plain capacitors that no cap corner scales (access_cap_wcs stands in), and
+  the kit's DRC deck as sign-off runs it does not judge the spacing of n-wells on different nets
+  (an own check of the core stands in).
 
 ## 8. The timed model
 `model/sram256.sv` is a SystemVerilog model of the macro with the same pins and a real output, IDD_UA,
@@ -283,14 +318,14 @@ and low of at least 4.5 ns each; an access in a cycle that breaks one is lost.
 The model's access against a short transistor run of the read path reads as follows; their difference
 is the row model_access of section 5, and the model's access is held to 4.0 ns by the project's own row
 model_access_time and to within 10 % of the access row by a goal, which reads
-0.998. The row model_split restates the read-path run's split at SAE,
+0.996. The row model_split restates the read-path run's split at SAE,
 the model's read condition; model_split_cut compares it with the transistor cut's.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|
-| model access, ns | 1.876 | 3.088 | 3.105 | 1.354 | 2.352 |
-| transistors' access (short cut), ns | 1.887 | 3.120 | 3.098 | 1.350 | 2.373 |
-| power-down current of the macro alone, VDDP at 0 V, uA | 0.017 | 0.039 | 0.005 | 1.276 | 0.006 |
+| model access, ns | 1.961 | 3.224 | 3.224 | 1.388 | 2.473 |
+| transistors' access (short cut), ns | 1.983 | 3.236 | 3.252 | 1.391 | 2.470 |
+| power-down current of the macro alone, VDDP at 0 V, uA | 0.017 | 0.040 | 0.005 | 1.289 | 0.006 |
 
 ## 9. Not applicable
 The macro has no linear feedback amplifier and no self-biased block, so it has no stability or start-up
@@ -315,9 +350,13 @@ The sense amplifier's offset over 40 mismatch samples at tt:
 
 ![offset histogram](offset_histogram.png)
 
-The drawn sense slice (23.00 x 24.76 um):
+The drawn sense slice (5.68 x 28.58 um), with its top edge under the array:
 
 ![sense slice layout](sense_slice_layout.png)
+
+The core: the 16 x 16 array over its eight slices (2967.6 um2):
+
+![core layout](core_layout.png)
 
 The bit cell's read butterfly at tt and at its worst corner, extracted (`signoff/bitcell.toml`):
 

@@ -357,3 +357,22 @@ over the 240 of the plan, and about 134 min on 2 cores, over CI's 120. The wall 
 min: `full_array`'s four decks now run one after another and end last, alone on the machine for its
 last 20 minutes. Loading Q with a capacitance in place of the register saved nothing that a run shows.
 
+Run L, the `.ci/run` on a clean clone of 1a1a3c1 started 2026-12-25 19:15 UTC, is the first with the
+slice at pitch and the core; it exited 0 in 57.2 min of wall time. The table gives its steps from the
+CI log.
+
+| step | wall time | CPU time |
+|---|---|---|
+| make test, layout, loads-fresh, seq-netlist | 1.4 min | 1.4 min |
+| make model-parameters (model_check at five corners) | 1.4 min | 6.4 min |
+| signoff run, array.toml, bitcell.toml, core.toml and slice.toml | 2.0 min | 8.6 min |
+| signoff run sram.toml | 52.4 min | 223.2 min |
+| the whole `.ci/run` | 57.2 min | 239.6 min |
+
+The whole run meets the plan's 240 CPU-min with 0.4 CPU-min to spare, and would take about 120 min on
+2 cores, at CI's limit; the review's own clean-clone run of the previous main took 225.6 CPU-min and run
+K 268 on a busier machine. This stage added the core's sign-off (2.9 CPU-min), `array_caps` (array.toml,
+bitcell.toml and slice.toml took 5.7 CPU-min against run K's 3.9), `access_cap_wcs` (two access runs)
+and the offset without mismatch at five corners. `crit_path` took 7.3 to 10.1 min a run, 7.9 min
+on average, one core a run, from the stamps of each run's files.
+
