@@ -132,10 +132,10 @@ def array_crit(loads, access):
     nmiss = ROWS - 1  # missing cells on each line of a load column or row
     c_bl, c_blb, c_wl = (round(nmiss * loads[k], 3) for k in ("BL", "BLB", "WL"))
     c_row = round(COLS * (loads["WL"] - LONE_CELL_WL), 3)
-    device = "%s %s m=%d pre_layout=0" % (access["model"], access["size"], nmiss)
     m_on = round(nmiss * Q_SIDE_ON)
     m_off = 2 * nmiss - m_on
-    gates_on, gates_off = ("%s %s m=%d pre_layout=0" % (access["model"], access["size"], m) for m in (m_on, m_off))
+    device, gates_on, gates_off = ("%s %s m=%d pre_layout=0" % (access["model"], access["size"], m)
+                                   for m in (nmiss, m_on, m_off))
     out = header("array_crit", [
         "Critical row and column: row 15 and column 15 are real cells (31), the farthest from the decoder",
         "(column 0) and from the sense slices (row 0); every other cell is a load. The real cells are",
@@ -204,18 +204,15 @@ def main(argv=None):
             f.write(tile(None, None))
         print("wrote %s" % args.tile)
         return 0
-    try:
-        with open(os.path.join(args.root, LOADS_FILE)) as f:
-            loads = read_table(f.read())
-    except (OSError, LoadsError) as e:
-        print("CANNOT READ %s: %s" % (LOADS_FILE, e))
-        return 1
-    try:
-        with open(os.path.join(args.root, CELL_FILE)) as f:
-            access = access_device(f.read())
-    except (OSError, CellError) as e:
-        print("CANNOT READ %s: %s" % (CELL_FILE, e))
-        return 1
+    inputs = {}
+    for rel, parse in ((LOADS_FILE, read_table), (CELL_FILE, access_device)):
+        try:
+            with open(os.path.join(args.root, rel)) as f:
+                inputs[rel] = parse(f.read())
+        except (OSError, LoadsError, CellError) as e:
+            print("CANNOT READ %s: %s" % (rel, e))
+            return 1
+    loads, access = inputs[LOADS_FILE], inputs[CELL_FILE]
     bad = 0
     for rel, fn in FILES.items():
         path = os.path.join(args.root, rel)
