@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sramlib.runs import environment, ngspice  # noqa: E402
+from sramlib.runs import environment, ngspice, with_cells  # noqa: E402
 from sramlib.waves import MeasureError  # noqa: E402
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -45,10 +45,7 @@ LEAST_STEP = 0.1   # V; a smaller step means the template's source did not move 
 def deck(template, header, netlist):
     """The template with signoff's header and cells after its title, its includes made absolute."""
     path = Path(template)
-    text = path.read_text()
-    text = re.sub(r"(?m)^\.include (\S+)", lambda m: f".include {(path.parent / m[1]).resolve()}", text)
-    title, body = text.split("\n", 1)
-    return f'{title}\n.include "{header}"\n.include "{netlist}"\n{body}'
+    return with_cells(path.read_text(), path.parent, header, netlist)
 
 
 # --------------------------------------------------------------------------------------------------

@@ -24,7 +24,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from sramlib import measure  # noqa: E402
 from sramlib.schedule import EDGE, LAUNCH, PERIOD, Sequence, initial_conditions, write_files  # noqa: E402
 from sramlib.waves import MeasureError, average, crossing, read_wrdata, value_at  # noqa: E402
-from sramlib.runs import environment, ngspice  # noqa: E402
+from sramlib.runs import environment, ngspice, with_cells  # noqa: E402
 
 ROOT    = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "model"
@@ -222,10 +222,7 @@ def deck(template):
         text = path.read_text()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
-    text = re.sub(r"(?m)^\.include (\S+)", lambda m: f".include {(path.parent / m[1]).resolve()}", text)
-    title, body = text.split("\n", 1)
-    header = f'.include "{environment("SIGNOFF_HEADER")}"\n.include "{environment("SIGNOFF_NETLIST")}"\n'
-    return f"{title}\n{header}{body}"
+    return with_cells(text, path.parent, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
 
 
 def transient_stop(text):

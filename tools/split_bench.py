@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from post import checkerboard_figures, figures, supply  # noqa: E402
 from sramlib.waves import MeasureError  # noqa: E402
-from sramlib.runs import environment  # noqa: E402
+from sramlib.runs import environment, with_cells  # noqa: E402
 
 ROOT  = Path(__file__).resolve().parent.parent
 ERROR = re.compile(r"(?im)^(error|.*timestep too small|.*simulation\(s\) aborted)")
@@ -40,13 +40,8 @@ def deck(bench, template, part=None):
             raise MeasureError(f"{template} does not include {first}")
         text = text.replace(first, f"stim/{bench}_{part}.inc")
 
-    # absolute includes, since the deck runs in its own folder
-    folder = (ROOT / template).parent
-    text = re.sub(r"(?m)^\.include (\S+)", lambda m: f".include {(folder / m[1]).resolve()}", text)
-
-    title, body = text.split("\n", 1)
-    header = f'.include "{environment("SIGNOFF_HEADER")}"\n.include "{environment("SIGNOFF_NETLIST")}"\n'
-    return f"{title}{'' if part is None else f' {part}'}\n{header}{body}"
+    return with_cells(text, (ROOT / template).parent, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                      "" if part is None else f" {part}")
 
 
 # ------------------------------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # runs.py: what a command bench takes from signoff, and its ngspice runs
 # ==================================================================================================
 import os
+import re
 import subprocess
 
 from sramlib.waves import MeasureError
@@ -12,6 +13,14 @@ def environment(name):
     if not value:
         raise MeasureError(f"{name} is not set: run this through signoff")
     return value
+
+
+def with_cells(text, folder, header, netlist, title_suffix=""):
+    """A deck's text with its includes made absolute from its folder, since it runs in a folder of its
+    own, and signoff's header and cells right after its title."""
+    text = re.sub(r"(?m)^\.include (\S+)", lambda m: f".include {(folder / m[1]).resolve()}", text)
+    title, body = text.split("\n", 1)
+    return f'{title}{title_suffix}\n.include "{header}"\n.include "{netlist}"\n{body}'
 
 
 def ngspice(place, text, error):
