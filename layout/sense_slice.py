@@ -161,6 +161,13 @@ def m1_pad(x, y):
     box("Metal1", x - CONT / 2 - M1_END, y - CONT / 2, x + CONT / 2 + M1_END, y + CONT / 2)
 
 
+def gate_via(x, y):
+    """A gate contact's Metal1 pad, with Via1 on it over a least-area land."""
+    m1_pad(x, y)
+    via(1, x, y)
+    land(x, y)
+
+
 def piece(level, x, y1, y2, up=True):
     """Metal2 or Metal3 from a via at y1 to one at y2, grown up (or down) to the least area."""
     lo, hi = min(y1, y2) - VIA / 2 - MN_END, max(y1, y2) + VIA / 2 + MN_END
@@ -603,9 +610,7 @@ for column, f in ((0, same), (1, mirror)):
 
     # PRE pads: PRE0_N on their level, PRE1_N a pitch lower
     xs, y_track = f(X_PRE_STUB), Y_PAD_PRE - column * PITCH
-    m1_pad(xs, Y_PAD_PRE)
-    via(1, xs, Y_PAD_PRE)
-    land(xs, Y_PAD_PRE)
+    gate_via(xs, Y_PAD_PRE)
     piece(2, xs, y_track, Y_PAD_PRE)
     via(2, xs, y_track)
 Y_PRE0, Y_PRE1 = Y_PAD_PRE, Y_PAD_PRE - PITCH
@@ -686,9 +691,7 @@ for x in (0.0, WIDTH):
 
 # WDEN pads to the WDEN track
 for x in (X_WDEN_PAD, mirror(X_WDEN_PAD)):
-    m1_pad(x, y_wden)
-    via(1, x, y_wden)
-    land(x, y_wden)
+    gate_via(x, y_wden)
     via(2, x, y_wden)
     piece(2, x, y_wden, y_wden)
 track(y_wden)
@@ -763,11 +766,10 @@ for chain in pmos:
         reach(chain.at(strip)[0], COLUMN[strip["net"]], chain.at(strip)[1])
         via(1, COLUMN[strip["net"]], chain.at(strip)[1])
 for x, y_pad, net in p_pads:
-    m1_pad(x, y_pad)
     if net == "SAE":
-        via(1, x, y_pad)
-        land(x, y_pad)
+        gate_via(x, y_pad)
     else:
+        m1_pad(x, y_pad)
         reach(x, COLUMN[net], y_pad)
         via(1, COLUMN[net], y_pad)
 
@@ -792,9 +794,7 @@ y_pt_top = max(y_pad for x, y_pad, net in p_pads if net == "SAE")
 for x in (X_SAE_P, mirror(X_SAE_P)):
     vwire(2, x, Y_SAE - VIA / 2 - MN_END, y_pt_top + VIA / 2 + MN_END)
     via(2, x, Y_SAE)
-m1_pad(XC, Y_SAE)
-via(1, XC, Y_SAE)
-land(XC, Y_SAE)
+gate_via(XC, Y_SAE)
 via(2, XC, Y_SAE)
 piece(2, XC, Y_SAE, Y_SAE)
 track(Y_SAE)
@@ -819,11 +819,10 @@ for chain in nmos:
             via(1, x_column, y_strip)
         lowest[net] = min(lowest.get(net, 0.0), y_strip)
 for x, y_pad, net in n_pads:
-    m1_pad(x, y_pad)
     if net in ("SO", "SOB"):
-        via(1, x, y_pad)
-        land(x, y_pad)
+        gate_via(x, y_pad)
     else:
+        m1_pad(x, y_pad)
         reach(x, COLUMN[net], y_pad)
         via(1, COLUMN[net], y_pad)
         lowest[net] = min(lowest.get(net, 0.0), y_pad)
