@@ -376,3 +376,8 @@ bitcell.toml and slice.toml took 5.7 CPU-min against run K's 3.9), `access_cap_w
 and the offset without mismatch at five corners. `crit_path` took 7.3 to 10.1 min a run, 7.9 min
 on average, one core a run, from the stamps of each run's files.
 
+
+Run M, the `.ci/run` on a clean clone of 7ff36de started 2026-12-25 20:19 UTC, after three mends that
+leave every deck, netlist and GDS unchanged (one helper for a command bench's deck, one formatter in
+`tools/gen_array.py`, one gate-via function in `layout/sense_slice.py`), exited 0 in 56.0 min of wall
+time and 236.2 CPU-min, with the same verdicts as run L; the datasheet keeps run L's figures.
